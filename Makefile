@@ -1,0 +1,37 @@
+# amethyst-sampler
+
+CONFIG := signoff/amethyst.toml
+SIM_DIR := build/signoff/amethyst.sim.sfdr/spec/sfdr/tt
+TIGHT_DIR := build/tolerance
+
+.PHONY: all sfdr test measure-tests signoff tolerance clean
+
+all: sfdr
+
+# Typical-corner SFDR of the transistor circuit and its spectrum plot
+sfdr:
+	signoff sim $(CONFIG) sfdr --corner tt
+	python3 scripts/sfdr.py --dir $(SIM_DIR) --plot doc/sfdr_spectrum.png
+
+# Measurement tests, then the sign-off on every configuration
+test: measure-tests signoff
+
+measure-tests:
+	python3 -m pytest -q tests
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# SFDR deck rerun at ten times tighter reltol and chgtol, outside CI
+tolerance:
+	mkdir -p $(TIGHT_DIR)
+	sed -e 's/reltol=1e-5/reltol=1e-6/; s/chgtol=1e-17/chgtol=1e-18/' benches/sfdr.spice > $(TIGHT_DIR)/sfdr.spice
+	sed -e 's|benches/sfdr.spice|$(TIGHT_DIR)/sfdr.spice|' $(CONFIG) > $(TIGHT_DIR)/amethyst.toml
+	signoff sim $(TIGHT_DIR)/amethyst.toml sfdr --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+Differential droop over a 100 ns hold with a full-range input step
+.include benches/harness.spice
+.include cells/amethyst_sampler.spice
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+
+* Supplies, the next stage on its own
+vdd vdd 0 {vdd}
+vnext vnext 0 {vdd}
+
+* Clock with 50 ns track and 120 ns hold, falling at 50, 220 and 390 ns
+vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 119.9n 170n)
+
+* Input step across the range 6 ns into the third hold, after sampled
+vsource_p source_p 0 pwl(0 {vdd/2-0.4} 396n {vdd/2-0.4} 397n {vdd/2+0.4})
+vsource_n source_n 0 pwl(0 {vdd/2+0.4} 396n {vdd/2+0.4} 397n {vdd/2-0.4})
+vdown down 0 0
+
+xbench clock_source source_p source_n down plate_p plate_n sampled vdd vnext 0
++ sampler_bench
+
+.control
+set num_threads=1
+save v(vdd) v(plate_p) v(plate_n) v(xbench.xdut.boost) v(sampled)
+tran 100p 510n 0 200p uic
+let held_diff = v(plate_p) - v(plate_n)
+
+* Compare the held voltage 100 ns apart
+let half = v(vdd)[0]/2
+meas tran sampled_at when v(sampled)=$&half rise=3
+meas tran start find held_diff at=405n
+meas tran stop find held_diff at=505n
+meas tran boost_low min v(xbench.xdut.boost) from=405n to=505n
+let droop = abs(stop - start)*1000
+let sampled_ns = (sampled_at - 390n)*1e9
+echo "droop_mv = $&droop"
+echo "boost_min_v = $&boost_low"
+echo "sampled_after_ns = $&sampled_ns"
+.endc
+.end

@@ -1,0 +1,69 @@
+* Sampler core
+
+* One side of the bootstrapped switch
+.subckt sampler_side in dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 dacd
++ track hold hold_b kick_drive boost vdd vss
+
+* Main switch, one segment per DAC bit
+* Segment width follows the bit's share of the 1 pF array down to the
+* minimum width, so every bit settles at least as fast as the MSB.
+xn0_7 in gate dac7 vss sg13_lv_nmos w=3u l=0.13u ng=6      ; 128 of 256 units, 260 ohm side total when slow
+xn0_6 in gate dac6 vss sg13_lv_nmos w=1.5u l=0.13u ng=3    ; 64 units
+xn0_5 in gate dac5 vss sg13_lv_nmos w=0.75u l=0.13u        ; 32 units
+xn0_4 in gate dac4 vss sg13_lv_nmos w=0.4u l=0.13u         ; 16 units
+xn0_3 in gate dac3 vss sg13_lv_nmos w=0.2u l=0.13u         ; 8 units
+xn0_2 in gate dac2 vss sg13_lv_nmos w=0.15u l=0.13u        ; 4 units, minimum width
+xn0_1 in gate dac1 vss sg13_lv_nmos w=0.15u l=0.13u        ; minimum width
+xn0_0 in gate dac0 vss sg13_lv_nmos w=0.15u l=0.13u        ; minimum width
+xn0_d in gate dacd vss sg13_lv_nmos w=0.15u l=0.13u        ; dummy unit, minimum width
+
+* DAC steadying capacitor
+* Between the sampling instant and sampled the DAC floats. The gate fall
+* after N0 is off couples through its overlap into that floating node and
+* pulls the plates below vss, and this load to vss shrinks the step.
+xsteady dac7 vss cap_cmim w=6.3u l=6.3u                    ; 60 fF, more than doubles the floating load
+
+* Bootstrap capacitor
+xcb boot_top boot_bottom cap_cmim w=20u l=20u              ; 0.6 pF, about 20 times the gate load
+
+* Bootstrap loops
+xn1 in gate boot_bottom vss sg13_lv_nmos w=1u l=0.13u      ; carries Cb bottom plate to the input
+xn2 kick gate boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u  ; only charges the small kick node
+xn1b kick track boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u ; backs up a weak kick
+xp2 gate kick boot_top boot_top sg13_lv_pmos w=0.15u l=0.5u ; weak, so N0 turns on over a few ns
+
+* Kick
+xc2 kick_drive kick cap_cmim w=4u l=4u                      ; 24 fF, about twice the kick node
+xp2b kick hold_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; precharge only, sets the kick_drive rise
+
+* Gate discharge
+* N3b is twice as wide as N3 to keep its own drain-source within VDD
+* when the gate starts from Vin + |Vtp|.
+xn3b gate vdd middle vss sg13_lv_nmos w=1u l=0.13u         ; cascode, twice N3
+xn3 middle hold vss vss sg13_lv_nmos w=0.15u l=0.5u       ; slow enough for the channel charge to leave by in
+xkeeper middle hold vdd vdd sg13_lv_pmos w=0.15u l=0.5u   ; weak, so the gate does not jump to VDD - Vtn
+
+* Cb recharge
+xn4 vdd boost boot_top vss sg13_lv_nmos w=1u l=0.13u       ; spreads the hold-start step over a few ns
+xn5 boot_bottom hold vss vss sg13_lv_nmos w=1u l=0.13u     ; grounds Cb before the next track
+* The start-up PMOS charges Cb whenever the gate is low, so the first
+* track conducts even when the pump has never cycled.
+xpstart boot_top gate vdd boot_top sg13_lv_pmos w=0.15u l=1u ; weak, so it steals little from Cb as track starts
+
+* Estimated wire loads
+xwire_gate gate vss cparasitic c=4f
+xwire_top boot_top vss cparasitic c=3f
+xwire_bottom boot_bottom vss cparasitic c=3f
+xwire_kick kick vss cparasitic c=1f
+.ends sampler_side
+
+* Both sides, N mirrored about the differential axis
+.subckt sampler_core in_p in_n
++ dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
++ dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
++ track hold hold_b kick_drive boost vdd vss
+xside_p in_p dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
++ track hold hold_b kick_drive boost vdd vss sampler_side
+xside_n in_n dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
++ track hold hold_b kick_drive boost vdd vss sampler_side
+.ends sampler_core

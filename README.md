@@ -1,0 +1,75 @@
+# amethyst-sampler
+
+amethyst-sampler is a differential bootstrapped track-and-hold for a 10 MS/s SAR ADC whose capacitive DAC holds 1 pF on each side. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 V to 1.32 V at -40 C to 125 C. Each side samples anywhere between the rails through an NMOS main switch whose gate is driven by the improved bootstrapped switch of Steensgaard (Bootstrapped Low-Voltage Analog Switches, ISCAS 1999, section 3.2), so no device needs more than VDD across it. The sampling instant is set by a bottom-plate switch on each DAC top plate, which opens before the main switches.
+
+```
+                 +------------------------------+
+ clock --------->| clock_generator              |-- track, hold, hold_b, kick_drive --+
+                 | (NAND non-overlap)           |-- early_b ----------------------+   |
+                 |                              |-- sampled -------------------------------> sampled
+                 +------------------------------+-- pump_a, pump_b --+          |   |
+                                                                     v          |   |
+                                                 +-------------------------+    |   |
+                                                 | level_shifter (pump)    |    |   |
+                                                 +------------+------------+    |   |
+                                                              | boost           |   |
+                 +--------------------------------------------v-----------+    |   |
+ in_p ---------->| sampler_core: bootstrap driver and N0 segments, side P |<-------+
+ in_n ---------->|               mirrored side N                          |----> dac_p7..dac_p0, dac_pd
+                 +--------------------------------------------------------+----> dac_n7..dac_n0, dac_nd
+                 +--------------------------------------------------------+    |
+ plate_p <------>| bottom_plate_switch P and N (stacked NMOS to vss)      |<---+
+ plate_n <------>+--------------------------------------------------------+
+```
+
+The main switch of each side is split into one segment per bit of an 8-bit binary DAC with a dummy unit, so that the SAR can drive every bottom plate on its own once the sample is held. All segments share one bootstrapped gate.
+
+## Results
+
+Schematic simulations with the kit's models, junction areas and estimated wire loads. Each figure names the run that made it. Rows still open are listed in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+The behavioural model, the drawn and extracted core and the planted faults are not built yet, so no figure here comes from a model or an extracted layout.
+
+## Use
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, a tool that this project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | simulates the typical-corner SFDR of the transistor circuit, prints it and writes `doc/sfdr_spectrum.png` |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make tolerance` | reruns the SFDR deck at ten times tighter reltol and chgtol (not part of CI) |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clock | input | high for track, 10 MHz at 50 %, rail to rail from a CMOS driver |
+| in_p, in_n | input | analog inputs, each from 0 V to VDD, 1.6 Vppd around VDD/2 nominal |
+| dac_p7 to dac_p0, dac_pd | output | side P main-switch outputs, one for each DAC bit's bottom plate (bit 7 is the MSB of 128 units, dac_pd the dummy unit) |
+| dac_n7 to dac_n0, dac_nd | output | side N outputs, as side P |
+| plate_p, plate_n | inout | DAC top plates, grounded during track |
+| sampled | output | high once both main switches are off, until the clock rises |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+The DAC must follow these rules, or its plates are pushed below vss:
+
+- Switch a bottom plate only while `sampled` is high.
+- Drive every bottom plate to VDD first once `sampled` rises, never to vss first.
+- Return every bottom plate to VDD before the clock rises, and hold it there until `sampled` falls.
+- Change the input (for example a multiplexer step) only while `sampled` is high.
+
+The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each main-switch segment is sized with its bit down to the minimum width.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block, and the top level `amethyst_sampler` |
+| `benches/` | one ngspice deck per row of the specification, and the shared harness with the DAC model |
+| `scripts/` | the measurements that the decks hand their records to |
+| `tests/` | tests of those measurements, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review, the design notes and the plots |
