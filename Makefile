@@ -30,7 +30,7 @@ signoff:
 tolerance:
 	mkdir -p $(TIGHT_DIR)
 	sed -e 's/reltol=1e-5/reltol=1e-6/; s/chgtol=1e-17/chgtol=1e-18/' benches/sfdr.spice > $(TIGHT_DIR)/sfdr.spice
-	sed -e 's|benches/sfdr.spice|$(TIGHT_DIR)/sfdr.spice|' $(CONFIG) > $(TIGHT_DIR)/amethyst.toml
+	{ echo 'name = "amethyst_tolerance"'; sed -e 's|benches/sfdr.spice|$(TIGHT_DIR)/sfdr.spice|' $(CONFIG); } > $(TIGHT_DIR)/amethyst.toml
 	signoff sim $(TIGHT_DIR)/amethyst.toml sfdr --corner tt
 
 clean:

@@ -45,7 +45,7 @@ xkeeper middle hold vdd vdd sg13_lv_pmos w=0.15u l=0.5u   ; weak, so the gate do
 
 * Cb recharge
 xn4 vdd boost boot_top vss sg13_lv_nmos w=1u l=0.13u       ; spreads the hold-start step over a few ns
-xn5 boot_bottom hold vss vss sg13_lv_nmos w=1u l=0.13u     ; grounds Cb before the next track
+xn5 boot_bottom hold vss vss sg13_lv_nmos w=0.15u l=0.5u   ; slow, so N4 refills Cb before boot_top can sag
 * The start-up PMOS charges Cb whenever the gate is low, so the first
 * track conducts even when the pump has never cycled.
 xpstart boot_top gate vdd boot_top sg13_lv_pmos w=0.15u l=1u ; weak, so it steals little from Cb as track starts

@@ -73,3 +73,80 @@ The cross-coupled NAND stage and the floating pump nodes gave no
 operating point at any corner ("timestep too small" after source and
 gmin stepping). Every deck starts its transient from zero node voltages
 (uic) and leaves settling periods before its measurement.
+
+Differential droop from the plate switch
+----------------------------------------
+
+A single 5 um plate switch gave 2.18 mV of differential droop at the
+fast corner against the 2 mV limit. Its leakage grows with the plate
+voltage, and the held plates sit at VDD less each input, so the two sides
+leak differently. The plate switch became a stacked pair. Its midpoint
+first floated and was kicked to -0.27 V by the gate edge, which put
+1.35 V across the upper device at the slow corner. A weak PMOS now lifts
+the midpoint to VDD in hold, which turns the upper device off with its
+gate 1 VDD below its source, and 20 fF on the midpoint shrinks the kick.
+The droop fell to 0.03 mV at the fast corner.
+
+Bootstrap capacitor sagging at hold start
+-----------------------------------------
+
+With the input at VDD, the N4 step leaves Cb with almost no charge,
+because the step pulls boot_top to VDD while N1 holds the bottom plate
+at the input. N5 then grounded the bottom plate in under a nanosecond
+and took boot_top down to 1.0 V at the fast corner, so N4 saw 1.54 V
+from gate to source. N5 was made slow (0.15 um by 0.5 um), so N4 refills
+Cb while the bottom plate falls.
+
+Series gate resistor tried for a soft N0 turn-on
+------------------------------------------------
+
+A poly resistor between the bootstrapped gate and the N0 gates was tried
+so that N0 would turn on slowly while P2 stayed strong. With the N0 gates
+held only through the resistor, the DAC's swing at the start of track
+coupled through the overlap capacitance and drove them to -0.34 V, which
+put 1.66 V from gate to drain. The resistor was removed.
+
+Clock generator
+---------------
+
+These failures were met while the clock generator was designed in a
+block bench with its loads.
+
+- A NOR with stacked PMOS driving pump_a rose too slowly at the slow
+  corner, because the upper device starves the lower at 1.08 V. pump_a
+  is now driven by a NAND of clock_b and pump_b_low and an inverter.
+- pump_a began to rise before pump_b was below 10 %, because pump_b fell
+  slowly and was sensed at mid-rail. A 4.5 um pump_b pull-down and a
+  low-threshold sensing inverter fixed it.
+- A delay chain equally fast both ways let hold fall before early_b at
+  the slow corner (gap -11 ps). The return-edge devices got long L too.
+- A 0.15 um by 4 um kick_drive pull-up rose in about 40 ns. It is now
+  0.4 um long.
+- One long-L stage for sampled gave only 0.35 ns of delay. Two stages are
+  used.
+- In the whole sampler, the long-L delay nodes were kicked past the
+  rails through their gate-drain capacitance, up to 631 mV beyond the
+  device limit at the fast corner.
+
+Level shifter
+-------------
+
+During the supply ramp at the slow corner, feedthrough from the pump_b
+driver pushed the nearly unloaded boost_b node far enough to put VDD +
+161 mV on M1. A 6 fF capacitor on boost_b and a resized pump capacitor
+brought it to VDD + 54 mV in the block bench. When the pump phases are
+frozen through the ramp and start only afterwards, the first cycle puts
+210 to 520 mV too much on M1 and M2 in the block bench, because the top
+nodes start far below VDD.
+
+DAC kicked above VDD at the start of track
+------------------------------------------
+
+With `sampled` falling straight from the clock, the DAC let go of its
+bottom plates before the plate switches closed. The rising gates of the
+wide plate switches then kicked the whole floating DAC up by 160 mV, so
+the DAC outputs reached 1.48 V at the fast corner and N0 saw VDD + 164 mV
+from drain to source with its input at 0 V. `sampled` now falls when
+early_b falls, so the DAC holds its bottom plates at VDD until the plates
+are grounded. This moves the end of `sampled` by a few hundred
+picoseconds against the plan's order.

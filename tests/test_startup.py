@@ -1,14 +1,11 @@
 # Start-up script tests
 
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from measure_run import ROOT, assert_fails, run_measure, write_table
+
 SCRIPT = ROOT / "scripts" / "startup.py"
 NAMES = ["time", "vdd", "track", "gate_p", "in_p", "gate_n", "in_n"]
 STEP = 1e-9
@@ -19,31 +16,8 @@ RAMP = 1999.5e-9
 FIRST_AFTER_RAMP = 18
 
 
-def write_table(path, names, rows):
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .15e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_script(folder, *options):
-    print(f"running {SCRIPT.name} on {folder} {' '.join(options)}", file=sys.stderr)
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--dir", str(folder), *options],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
-
-
-def assert_fails(result, figures):
-    assert result.returncode != 0
-    assert figures == {}
-    assert " = " not in result.stdout
-    assert result.stderr.strip()
+    return run_measure(SCRIPT, folder, *options)
 
 
 def record(folder, conducts, offset=20e-9, end=4e-6, peak=1.2):

@@ -1,15 +1,13 @@
 # Device stress script tests
 
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from measure_run import ROOT, assert_fails, run_measure, write_table
+
 SCRIPT = ROOT / "scripts" / "stress.py"
 NETLIST = Path(__file__).resolve().parent / "cases" / "stress"
 NODES = ["vdd", "in_p", "out_p", "xdut.xp.gate", "in_n", "out_n", "xdut.xn.gate", "plate_p", "plate_n"]
@@ -18,31 +16,8 @@ BASELINE_MV = -600.0
 PLATES = ("--plate", "plate_p", "--plate", "plate_n")
 
 
-def write_table(path, names, rows):
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .15e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_script(folder, *options):
-    print(f"running {SCRIPT.name} on {folder} {' '.join(options)}", file=sys.stderr)
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--dir", str(folder), *options],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
-
-
-def assert_fails(result, figures):
-    assert result.returncode != 0
-    assert figures == {}
-    assert " = " not in result.stdout
-    assert result.stderr.strip()
+    return run_measure(SCRIPT, folder, *options)
 
 
 def record(folder, changes=(), drop=()):

@@ -51,7 +51,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the pac
 | dac_p7 to dac_p0, dac_pd | output | side P main-switch outputs, one for each DAC bit's bottom plate (bit 7 is the MSB of 128 units, dac_pd the dummy unit) |
 | dac_n7 to dac_n0, dac_nd | output | side N outputs, as side P |
 | plate_p, plate_n | inout | DAC top plates, grounded during track |
-| sampled | output | high once both main switches are off, until the clock rises |
+| sampled | output | high once both main switches are off, until the plate switches have closed after the clock rises |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
 The DAC must follow these rules, or its plates are pushed below vss:
