@@ -90,10 +90,16 @@ Xkick_gate_n kick_gate hold_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sam
 Xkick_drive_p kick_drive kick_gate vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, slow rise
 Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ; 60 fF fall within 200 ps
 
+* Sense early_b low
+* sampled ends only once early_b has grounded the plates, so the DAC holds
+* its bottom plates at VDD while the wide plate switches close.
+Xearly_low_p early_low early_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum load on the sampling edge
+Xearly_low_n early_low early_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum load on the sampling edge
+
 * Drive sampled
 Xsampled_p1 sampled_stack kick_gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
-Xsampled_p2 sampled clock sampled_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
-Xsampled_n1 sampled clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast fall at clock rise
+Xsampled_p2 sampled early_low sampled_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
+Xsampled_n1 sampled early_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; falls as soon as the plates are grounded
 Xsampled_n2 sampled kick_gate vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, sampled already low
 
 .ends clock_generator
