@@ -126,7 +126,16 @@ block bench with its loads.
   used.
 - In the whole sampler, the long-L delay nodes were kicked past the
   rails through their gate-drain capacitance, up to 631 mV beyond the
-  device limit at the fast corner.
+  device limit at the fast corner. Current-starved delay stages (short
+  switching devices with long devices gated from a rail), transistors
+  used as capacitors on the delay nodes and reordered stacks brought the
+  worst excess of the block bench down to 82 mV at the fast corner and
+  125 mV at typical, but that version missed four timing gaps (track fall
+  2.85 ns after pump_a at the slow corner against 2.5 ns, sampled 5.96 ns
+  after early_b against 5 ns), so the cell keeps the long-L delays and
+  the row stays open. On the way, a current-limiting device next to the
+  output pushed the output to 1.80 V with its channel charge, and
+  reordered stacks let the top device lift weakly driven gates.
 
 Level shifter
 -------------

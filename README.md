@@ -26,9 +26,26 @@ The main switch of each side is split into one segment per bit of an 8-bit binar
 
 ## Results
 
-Schematic simulations with the kit's models, junction areas and estimated wire loads. Each figure names the run that made it. Rows still open are listed in `signoff/pending` with their reasons.
+Schematic simulations use the kit's models, junction areas and estimated wire loads. Rows still open are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/amethyst.toml` on the schematic, except the typical SFDR of `make`.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| SFDR, 1.6 Vppd at 4.84 MHz | at least 64 dB | 104.6 dB | typical | schematic |
+| SFDR at every corner | at least 64 dB (70 dB stretch) | 104.6, 94.6, 93.0 dB | typical, slow, fast | schematic (the extracted core is not drawn yet) |
+| Track resistance | at most 300 ohm | 255.7 ohm | slow | schematic |
+| Resistance max/min over the signal range | at most 1.6 | 1.40 | slow | schematic |
+| Differential pedestal, mean of 30 mismatch samples | within 1 mV | 0.015 mV | typical | schematic, inputs at mid-supply |
+| Differential pedestal, sigma | at most 1.5 mV | 0.156 mV | typical | schematic |
+| Differential droop over 100 ns | at most 2 mV | 0.029 mV | fast | schematic |
+| Device voltage less VDD | at most 100 mV | 543, 448, 631 mV (open) | typical, slow, fast | schematic |
+| Late track phases on a 10 us ramp | 0 | 0, 0, 0 | typical, slow, fast | schematic |
+| Late track phases, clock held low through the ramp | 0 | 0, 0, 0 | typical, slow, fast | schematic |
+| Supply power | at most 25 uW | 6.59 uW | typical | schematic |
+| Model SFDR less transistor SFDR | at most 3 dB | not measured (open) | typical | no model yet |
+
+The device-voltage row is open: the clock generator's long-L delay nodes are kicked past the rails, and the core alone reaches 158 mV over VDD at the fast corner. The SFDR deck takes 588 CPU seconds at typical (`/usr/bin/time make`), or 8.9 s per clock period over its 66 periods. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit), its SFDR moved from 104.22 dB to 104.20 dB. The pedestal is measured with both inputs held at mid-supply.
 
 The behavioural model, the drawn and extracted core and the planted faults are not built yet, so no figure here comes from a model or an extracted layout.
 
