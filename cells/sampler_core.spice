@@ -33,13 +33,13 @@ xn1b kick track boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u ; backs up a weak ki
 xp2 gate kick boot_top boot_top sg13_lv_pmos w=0.15u l=0.5u ; weak, so N0 turns on over a few ns
 
 * Kick
-xc2 kick_drive kick cap_cmim w=4u l=4u                      ; 24 fF, about twice the kick node
+xc2 kick_drive kick cap_cmim w=4u l=4u                      ; 24 fF kick
 xp2b kick hold_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; precharge only, sets the kick_drive rise
 
 * Gate discharge
-* N3b is twice as wide as N3 to keep its own drain-source within VDD
-* when the gate starts from Vin + |Vtp|.
-xn3b gate vdd middle vss sg13_lv_nmos w=1u l=0.13u         ; cascode, twice N3
+* N3b is far stronger than N3, so the midpoint stays near VDD - Vtn and
+* N3b's own drain-source stays low while the gate starts from above VDD.
+xn3b gate vdd middle vss sg13_lv_nmos w=1u l=0.13u         ; cascode, far stronger than N3
 xn3 middle hold vss vss sg13_lv_nmos w=0.15u l=0.5u       ; slow enough for the channel charge to leave by in
 xkeeper middle hold vdd vdd sg13_lv_pmos w=0.15u l=0.5u   ; weak, so the gate does not jump to VDD - Vtn
 
