@@ -10,9 +10,11 @@ vnext vnext 0 {vdd}
 * Clock with 50 ns track and 120 ns hold, falling at 50, 220 and 390 ns
 vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 119.9n 170n)
 
-* Input step across the range 6 ns into the third hold, after sampled
-vsource_p source_p 0 pwl(0 {vdd/2-0.4} 396n {vdd/2-0.4} 397n {vdd/2+0.4})
-vsource_n source_n 0 pwl(0 {vdd/2+0.4} 396n {vdd/2+0.4} 397n {vdd/2-0.4})
+* Input step across the range 11 ns into the third hold
+* sampled may rise up to 10 ns after the sampling instant, so the step
+* comes after it at every corner, and the deck fails if it does not.
+vsource_p source_p 0 pwl(0 {vdd/2-0.4} 401n {vdd/2-0.4} 402n {vdd/2+0.4})
+vsource_n source_n 0 pwl(0 {vdd/2+0.4} 401n {vdd/2+0.4} 402n {vdd/2-0.4})
 vdown down 0 0
 
 xbench clock_source source_p source_n down plate_p plate_n sampled vdd vnext 0
@@ -32,8 +34,14 @@ meas tran stop find held_diff at=505n
 meas tran boost_low min v(xbench.xdut.boost) from=405n to=505n
 let droop = abs(stop - start)*1000
 let sampled_ns = (sampled_at - 390n)*1e9
-echo "droop_mv = $&droop"
-echo "boost_min_v = $&boost_low"
-echo "sampled_after_ns = $&sampled_ns"
+
+* Report only when sampled rose before the step
+if sampled_at < 401n
+  echo "droop_mv = $&droop"
+  echo "boost_min_v = $&boost_low"
+  echo "sampled_after_ns = $&sampled_ns"
+else
+  echo "error: sampled rose $&sampled_ns ns after the clock fell, after the input step"
+end
 .endc
 .end

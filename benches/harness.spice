@@ -7,23 +7,24 @@ xn out in vss vss sg13_lv_nmos w=1u l=0.13u
 .ends bench_inverter
 
 * DAC control of the next stage
-* Every bottom plate goes to VDD while sampled is high, except while
-* down pulls the MSB to vss as a conversion would.
-.subckt dac_control sampled down reset_b pull vnext vss
-xinv_s sampled sampled_b vnext vss bench_inverter
+* Every bottom plate goes to VDD while sampled is high. While down is
+* high the MSB is pulled to vss, as a conversion would, and the other
+* bits stay driven at VDD.
+.subckt dac_control sampled down reset_b reset_msb_b pull vnext vss
+xinv_s sampled reset_b vnext vss bench_inverter
 xinv_d down down_b vnext vss bench_inverter
-xnand_p1 reset_b sampled vnext vnext sg13_lv_pmos w=1u l=0.13u
-xnand_p2 reset_b down_b vnext vnext sg13_lv_pmos w=1u l=0.13u
-xnand_n1 reset_b sampled nand_mid vss sg13_lv_nmos w=1u l=0.13u
+xnand_p1 reset_msb_b sampled vnext vnext sg13_lv_pmos w=1u l=0.13u
+xnand_p2 reset_msb_b down_b vnext vnext sg13_lv_pmos w=1u l=0.13u
+xnand_n1 reset_msb_b sampled nand_mid vss sg13_lv_nmos w=1u l=0.13u
 xnand_n2 nand_mid down_b vss vss sg13_lv_nmos w=1u l=0.13u
-xnor_p1 nor_mid sampled_b vnext vnext sg13_lv_pmos w=2u l=0.13u
+xnor_p1 nor_mid reset_b vnext vnext sg13_lv_pmos w=2u l=0.13u
 xnor_p2 pull down_b nor_mid vnext sg13_lv_pmos w=2u l=0.13u
-xnor_n1 pull sampled_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnor_n1 pull reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnor_n2 pull down_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends dac_control
 
 * Binary DAC array of one side, 256 units of 3.9 fF
-.subckt dac_array top b7 b6 b5 b4 b3 b2 b1 b0 bd reset_b pull vnext vss
+.subckt dac_array top b7 b6 b5 b4 b3 b2 b1 b0 bd reset_b reset_msb_b pull vnext vss
 xc7 top b7 cap_cmim w=18.26u l=18.26u
 xc6 top b6 cap_cmim w=12.91u l=12.91u
 xc5 top b5 cap_cmim w=9.13u l=9.13u
@@ -47,7 +48,9 @@ xpard bd vss cparasitic c=0.1f
 xpartop top vss cparasitic c=20f
 
 * Reset to VDD, sized with the bit
-xr7 b7 reset_b vnext vnext sg13_lv_pmos w=4u l=0.13u
+* The MSB returns to VDD over about 2 ns, so the other bits' drivers hold
+* their plates within 50 mV of VDD while the top plate is lifted.
+xr7 b7 reset_msb_b vnext vnext sg13_lv_pmos w=1u l=0.13u
 xr6 b6 reset_b vnext vnext sg13_lv_pmos w=2u l=0.13u
 xr5 b5 reset_b vnext vnext sg13_lv_pmos w=1u l=0.13u
 xr4 b4 reset_b vnext vnext sg13_lv_pmos w=0.5u l=0.13u
@@ -76,11 +79,11 @@ xdut clock in_p in_n
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
 + plate_p plate_n sampled vdd vss amethyst_sampler
 
-xcontrol sampled down reset_b pull vnext vss dac_control
+xcontrol sampled down reset_b reset_msb_b pull vnext vss dac_control
 xdac_p plate_p dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
-+ reset_b pull vnext vss dac_array
++ reset_b reset_msb_b pull vnext vss dac_array
 xdac_n plate_n dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
-+ reset_b pull vnext vss dac_array
++ reset_b reset_msb_b pull vnext vss dac_array
 
 * Test current
 itest_p7 dac_p7 vss {itest*3/6.45}

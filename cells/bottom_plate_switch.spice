@@ -6,6 +6,12 @@
 xpdrive plate_gate early_b vdd vdd sg13_lv_pmos w=3u l=0.13u   ; closes the plate in under 0.3 ns
 xndrive plate_gate early_b vss vss sg13_lv_nmos w=3u l=0.13u   ; strong pull-down sets a sharp sampling edge
 
+* Lower device driver
+* The lower device closes before the upper one and opens after it, so it
+* takes the upper device's channel charge off the midpoint.
+xpdrive_late late_gate early_b vdd vdd sg13_lv_pmos w=6u l=0.13u   ; rises ahead of plate_gate
+xndrive_late late_gate early_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; falls over about 0.5 ns
+
 * Plate switch
 * Two devices are stacked because the hold leakage of a single one,
 * which grows with the plate voltage, set a differential droop above
@@ -13,9 +19,9 @@ xndrive plate_gate early_b vss vss sg13_lv_nmos w=3u l=0.13u   ; strong pull-dow
 * short-channel effect), and the width holds the plate near vss while
 * the DAC swings back at the start of track.
 xplate_top plate plate_gate plate_middle vss sg13_lv_nmos w=10u l=0.13u ng=4 ; stacked pair, 150 ohm hot
-xplate_bottom plate_middle plate_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; as the upper device
+xplate_bottom plate_middle late_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; as the upper device
 * The midpoint is lifted to VDD in hold, which turns the upper device
-* hard off and keeps the midpoint from being kicked below vss.
-xmiddle plate_middle plate_gate vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weak, little charge into the plate as it opens
+* hard off.
+xmiddle plate_middle late_gate vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weak, little charge into the plate as it opens
 xsteady plate_middle vss cap_cmim w=3.6u l=3.6u ; 20 fF, shrinks the kick from the plate gate edges
 .ends bottom_plate_switch

@@ -25,26 +25,39 @@ xsteady dac7 vss cap_cmim w=6.3u l=6.3u                    ; 60 fF, more than do
 
 * Bootstrap capacitor
 xcb boot_top boot_bottom cap_cmim w=20u l=20u              ; 0.6 pF, about 20 times the gate load
+* Cb hands charge to the gate at the start of track before N1 ties its
+* bottom plate to the input, and the boost fall kicks it at the end of hold.
+* This load keeps the bottom plate within 60 mV of vss through both.
+xcbottom boot_bottom vss cap_cmim w=6.3u l=6.3u           ; 60 fF
 
 * Bootstrap loops
 xn1 in gate boot_bottom vss sg13_lv_nmos w=1u l=0.13u      ; carries Cb bottom plate to the input
 xn2 kick gate boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u  ; only charges the small kick node
 xn1b kick track boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u ; backs up a weak kick
-xp2 gate kick boot_top boot_top sg13_lv_pmos w=0.15u l=0.5u ; weak, so N0 turns on over a few ns
+xp2 gate kick boot_top boot_top sg13_lv_pmos w=0.15u l=0.85u ; weak, the DAC swings back slowly enough at fast
 
 * Kick
-xc2 kick_drive kick cap_cmim w=4u l=4u                      ; 24 fF kick
+xc2 kick_drive kick cap_cmim w=3u l=3u                      ; 13 fF, kick lags boot_bottom little once N1b closes
 xp2b kick hold_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; precharge only, sets the kick_drive rise
 
 * Gate discharge
 * N3b is far stronger than N3, so the midpoint stays near VDD - Vtn and
 * N3b's own drain-source stays low while the gate starts from above VDD.
-xn3b gate vdd middle vss sg13_lv_nmos w=1u l=0.13u         ; cascode, far stronger than N3
-xn3 middle hold vss vss sg13_lv_nmos w=0.15u l=0.5u       ; slow enough for the channel charge to leave by in
-xkeeper middle hold vdd vdd sg13_lv_pmos w=0.15u l=0.5u   ; weak, so the gate does not jump to VDD - Vtn
+xn3b gate vdd middle vss sg13_lv_nmos w=1.5u l=0.13u       ; cascode, far stronger than N3
+xn3 middle hold vss vss sg13_lv_nmos w=0.2u l=0.35u        ; N0 opens within about 3 ns of the sampling instant
+xmiddle_cap middle vss cap_cmim w=3u l=3u                      ; 13 fF, absorbs the keeper's charge as hold rises
+* N3c holds the gate down once hold is under way, so a DAC bit falling
+* to vss cannot pull the gate below vss through the N0 overlap.
+xn3c middle kick_drive vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Through N3b the keeper would lift the gate to VDD - Vtn early in track
+* and turn N0 on hard, so it is long. It only has to restore the midpoint.
+xkeeper middle hold vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * Cb recharge
-xn4 vdd boost boot_top vss sg13_lv_nmos w=1u l=0.13u       ; spreads the hold-start step over a few ns
+* N4 is long because its current spreads least over the corners there,
+* 200 uA at fast (N1 holds boot_bottom at the input) and 120 uA at slow
+* (the gate is below 2 VDD - Vtn before N3 acts).
+xn4 vdd boost boot_top vss sg13_lv_nmos w=1.2u l=0.5u
 xn5 boot_bottom hold vss vss sg13_lv_nmos w=0.15u l=0.5u   ; slow, so N4 refills Cb before boot_top can sag
 * The start-up PMOS charges Cb whenever the gate is low, so the first
 * track conducts even when the pump has never cycled.
