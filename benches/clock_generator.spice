@@ -98,7 +98,7 @@ meas tran hold_start_track_to_hold trig v(track) val=$&half fall=1 td=$&hold_sta
 meas tran hold_start_hold_to_hold_b trig v(hold) val=$&half rise=1 td=$&hold_start
 + targ v(hold_b) val=$&half fall=1 td=$&hold_start > /dev/null
 meas tran hold_start_hold_b_to_kick_drive trig v(hold_b) val=$&half fall=1 td=$&hold_start
-+ targ v(kick_drive) val=$&half rise=1 td=$&hold_start > /dev/null
++ targ v(kick_drive) val=$&low rise=1 td=$&hold_start > /dev/null
 meas tran hold_start_kick_drive_rise_time trig v(kick_drive) val=$&low rise=1 td=$&hold_start
 + targ v(kick_drive) val=$&high rise=1 td=$&hold_start > /dev/null
 meas tran hold_start_early_b_to_sampled trig v(early_b) val=$&half rise=1 td=$&hold_start

@@ -2,73 +2,71 @@
 
 .subckt clock_generator clock track hold hold_b early_b kick_drive pump_a pump_b sampled vdd vss
 
+* Every delay is set by a kit capacitor, so no node is left to the channel
+* charge of the next gate. In every series stack the input that changes first
+* sits next to the rail, because a stack node left floating at a rail while
+* the outer device turns off is kicked past that rail.
+
+* Load the clock input
+XCclock clock vss cap_cmim w=3u l=3u ; 14 fF, keeps a sharp external edge from overshooting the rails
+
 * Drive early_b
 Xearly_b_p1 early_b clock vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; sampling edge, 150 ps rise at slow
-Xearly_b_p2 early_b pump_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, fights the falling stack
-Xearly_b_n1 early_b clock early_b_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; wins early in the pump_b rise
-Xearly_b_n2 early_b_stack pump_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; wins early in the pump_b rise
+Xearly_b_p2 early_b pump_a_low vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, fights the falling stack
+Xearly_b_n1 early_b pump_a_low early_b_stack vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; narrow, lifts pump_a_low little
+Xearly_b_n2 early_b_stack clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; early_b falls soon after pump_a_low rises
+
+* Sense early_b low
+Xearly_low_p early_low early_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pump_b rise path
+Xearly_low_n early_low early_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pump_b fall path
 
 * Invert the clock
 Xclock_b_p clock_b clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; rise not timed, pump_b_low comes later
 Xclock_b_n clock_b clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pump_a fall path
+XCclock_b clock_b vss cap_cmim w=2u l=2u ; 6 fF, keeps the fast clock edge from kicking clock_b past the rails
+
+* Drive pump_b
+Xpump_b_gate_p pump_b_gate early_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; soft edge, little pump_b overshoot
+Xpump_b_gate_n pump_b_gate early_low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, pump_b rise not timed
+Xpump_b_p pump_b pump_b_gate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; rise not timed, soft edge into pump_b_low
+Xpump_b_n pump_b pump_b_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; C2 fall well before pump_a rises
 
 * Sense pump_b low
-Xpump_b_low_p pump_b_low pump_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; low threshold, pump_a waits
+Xpump_b_low_p pump_b_low pump_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ; low threshold, pump_a waits
 Xpump_b_low_n pump_b_low pump_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; low threshold, pump_a waits
+XCpump_b_low pump_b_low vss cap_cmim w=2.5u l=2.5u ; 10 fF, keeps the pump_b edges from kicking pump_b_low past the rails
 
 * Drive pump_a
-Xpump_a_gate_p1 pump_a_gate clock_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 ; pump_a fall within 0.5 ns
+Xpump_a_gate_p1 pump_a_gate clock_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; pump_a fall within 0.5 ns
 Xpump_a_gate_p2 pump_a_gate pump_b_low vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, gate already high
-Xpump_a_gate_n1 pump_a_gate clock_b pump_a_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pump_a rise start
-Xpump_a_gate_n2 pump_a_stack pump_b_low vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pump_a rise start
-Xpump_a_p pump_a pump_a_gate vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 ; 150 fF rise, shortens the hold chain
-Xpump_a_n pump_a pump_a_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 150 fF fall within 0.5 ns
+Xpump_a_gate_n1 pump_a_gate pump_b_low pump_a_stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; narrow, lifts pump_b_low little
+Xpump_a_gate_n2 pump_a_stack clock_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pump_a rise start
+Xpump_a_p pump_a pump_a_gate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 ; C1 rise, early_b to pump_a near 0.5 ns
+Xpump_a_n pump_a pump_a_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; C1 fall within 0.5 ns
 
 * Sense pump_a low
 Xpump_a_low_p pump_a_low pump_a vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; weak, adds dead time
 Xpump_a_low_n pump_a_low pump_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low threshold, pump_b waits
-
-* Drive pump_b
-Xpump_b_gate_p1 pump_b_gate clock vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 ; pump_b fall right after early_b
-Xpump_b_gate_p2 pump_b_gate pump_a_low vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, gate already high
-Xpump_b_gate_n1 pump_b_gate clock pump_b_stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pump_b rise not timed
-Xpump_b_gate_n2 pump_b_stack pump_a_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pump_b rise not timed
-Xpump_b_p pump_b pump_b_gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2 ; 150 fF rise, not timed
-Xpump_b_n pump_b pump_b_gate vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ; 150 fF fall before pump_a rises
+XCpump_a_low pump_a_low vss cap_cmim w=2u l=2u ; 6 fF, keeps the pump_a edges from kicking pump_a_low past the rails
 
 * Delay the track fall
-* Retune the delay from pump_a rising to track falling with the L of the two forward devices
-* (track_delay_n and pump_a_late_p), changed together, roughly 90 ps per 0.1 um at tt.
-* The return devices are long as well, so pump_a_late falls well after early_b and early_b
-* alone ends the hold request.
-Xtrack_delay_n track_delay pump_a vss vss sg13_lv_nmos w=0.15u l=2.05u ng=1 ; sets track delay
-Xtrack_delay_p track_delay pump_a vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; slow return
-Xpump_a_late_p pump_a_late track_delay vdd vdd sg13_lv_pmos w=0.15u l=2.05u ng=1 ; sets track delay
-Xpump_a_late_n pump_a_late track_delay vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; slow return
+Xtrack_delay_r pump_a_gate track_delay vss rppd w=0.5u l=70u ; 36 kohm, sets the RC with Ctrack
+XCtrack track_delay vss cap_cmim w=4.7u l=4.7u ; 34 fF, sets the delay from pump_a rising to track falling, retune here
 
 * Request hold
-Xhold_request_b_p1 hold_request_b early_b vdd vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ; long L, hold falls after early_b
-Xhold_request_b_p2 hold_request_b pump_a_late vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, gate already high
-Xhold_request_b_n1 hold_request_b pump_a_late request_stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; track fall path
-Xhold_request_b_n2 request_stack early_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; track fall path
-Xhold_request_p hold_request hold_request_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; track fall path
-Xhold_request_n hold_request hold_request_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
+Xhold_request_p hold_request track_delay vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; track fall path
+Xhold_request_n hold_request track_delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; hold fall path
 
 * Drive track
-Xtrack_p1 track_stack kick_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 10 fF rise
-Xtrack_p2 track hold_request track_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 10 fF rise
+Xtrack_p1 track_stack hold_request vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 10 fF rise
+Xtrack_p2 track kick_late track_stack vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ; 10 fF rise
 Xtrack_n1 track hold_request vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 10 fF fall, timed edge
 Xtrack_n2 track kick_late vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, track already low
 
-* Sense kick_drive low
-Xkick_low_p kick_low kick_drive vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; long L, track rises after kick_drive
-Xkick_low_n kick_low kick_drive vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-Xkick_late_p kick_late kick_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; high threshold, track waits
-Xkick_late_n kick_late kick_low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-
 * Sense track low
-Xtrack_low_p track_low track vdd vdd sg13_lv_pmos w=0.15u l=0.7u ng=1 ; long L, hold non-overlap
+Xtrack_low_p track_low track vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, charges Chold
 Xtrack_low_n track_low track vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
+XChold track_low vss cap_cmim w=2.5u l=2.5u ; 10 fF, holds hold back after track falls
 
 * Drive hold and hold_b
 Xhold_gate_p1 hold_gate hold_request vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; hold fall path
@@ -81,25 +79,38 @@ Xhold_b_p hold_b hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; 6 fF load
 Xhold_b_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; 6 fF load
 
 * Delay and drive kick_drive
-Xhold_delay_b_p hold_delay_b hold vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; long L, kick_drive falls after hold_b
-Xhold_delay_b_n hold_delay_b hold vss vss sg13_lv_nmos w=0.15u l=2.1u ng=1 ; long L, sets sampled delay
-Xhold_delay_p hold_delay hold_delay_b vdd vdd sg13_lv_pmos w=0.15u l=1.13u ng=1 ; long L, sets sampled delay
-Xhold_delay_n hold_delay hold_delay_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, drives one gate
-Xkick_gate_p kick_gate hold_delay vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; sharp edge for the kick_drive fall
-Xkick_gate_n kick_gate hold_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sampled rise path
-Xkick_drive_p kick_drive kick_gate vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, slow rise
-Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ; 60 fF fall within 200 ps
+* The pull-up stays a long device on the C2 load. Its even current lifts kick
+* less than a resistor does, whose rise is steepest at the start.
+Xhold_copy_p hold_copy hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, P2b lifts kick before kick_drive lets go
+Xhold_copy_n hold_copy hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, discharges Ckick
+XCkick hold_copy vss cap_cmim w=4.4u l=4.4u ; 30 fF, P2b lets go before kick_drive falls
+Xkick_gate_p kick_gate hold_copy vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ; sharp edge for the kick_drive fall
+Xkick_gate_n kick_gate hold_copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; kick_drive rise start
+Xkick_drive_p kick_drive kick_gate vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, even slow rise into C2
+Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 60 fF fall within 200 ps
 
-* Sense early_b low
-* sampled ends only once early_b has grounded the plates, so the DAC holds
-* its bottom plates at VDD while the wide plate switches close.
-Xearly_low_p early_low early_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum load on the sampling edge
-Xearly_low_n early_low early_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum load on the sampling edge
+* Sense kick_drive high
+Xkick_low_p kick_low kick_drive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; track rise path
+Xkick_low_n kick_low kick_drive vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
+XCkick_low kick_low vss cap_cmim w=2u l=2u ; 6 fF, keeps the fast kick_drive fall from kicking kick_low past the rails
+Xkick_late_p kick_late kick_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; high threshold, track waits
+Xkick_late_n kick_late kick_low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, discharges Ctrack_start
+XCtrack_start kick_late vss cap_cmim w=3.5u l=3.5u ; 19 fF, track rises after kick_drive falls
+
+* Delay sampled
+Xsampled_charge_p sampled_charge hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; the resistor sets the delay
+Xsampled_charge_n sampled_charge hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; the resistor sets the delay
+Xsampled_delay_r sampled_charge sampled_delay vss rppd w=0.5u l=115u ; 60 kohm, sets the RC with Csampled
+XCsampled sampled_delay vss cap_cmim w=5.5u l=5.5u ; 46 fF, sets the hold to sampled delay
+Xsampled_ready_b_p sampled_ready_b sampled_delay vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; firm against the sampled stack
+Xsampled_ready_b_n sampled_ready_b sampled_delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; firm against the sampled stack
 
 * Drive sampled
-Xsampled_p1 sampled_stack kick_gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
-Xsampled_p2 sampled early_low sampled_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
+* sampled ends only once early_b has grounded the plates, so the DAC holds
+* its bottom plates at VDD while the wide plate switches close.
+Xsampled_p1 sampled_stack early_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
+Xsampled_p2 sampled sampled_ready_b sampled_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 20 fF rise, lifts sampled_ready_b little
 Xsampled_n1 sampled early_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; falls as soon as the plates are grounded
-Xsampled_n2 sampled kick_gate vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, sampled already low
+Xsampled_n2 sampled sampled_ready_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, sampled already low
 
 .ends clock_generator
