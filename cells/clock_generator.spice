@@ -83,7 +83,7 @@ Xhold_b_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; 6 fF load
 * less than a resistor does, whose rise is steepest at the start.
 Xhold_copy_p hold_copy hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, P2b lifts kick before kick_drive lets go
 Xhold_copy_n hold_copy hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, discharges Ckick
-XCkick hold_copy vss cap_cmim w=4.4u l=4.4u ; 30 fF, P2b lets go before kick_drive falls
+XCkick hold_copy vss cap_cmim w=5u l=5u ; 38 fF, P2b lets go before kick_drive falls
 Xkick_gate_p kick_gate hold_copy vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ; sharp edge for the kick_drive fall
 Xkick_gate_n kick_gate hold_copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; kick_drive rise start
 Xkick_drive_p kick_drive kick_gate vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, even slow rise into C2
