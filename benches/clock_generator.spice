@@ -16,12 +16,12 @@ xdut clock track hold hold_b early_b kick_drive pump_a pump_b sampled vdd 0
 + clock_generator
 
 * Pump and both core sides as loads
-* One input sits at VDD and the other at 0 V, so the kick node swings over
-* the whole range on one side or the other.
-vsource_p source_p 0 {vdd}
-vsource_n source_n 0 0
-xsource_p source_p in_p 0 rppd w=4u l=1.2u
-xsource_n source_n in_n 0 rppd w=4u l=1.2u
+* Both inputs move together, 25 ns into hold, so that the hold start at
+* 250 ns meets inputs at VDD and the one at 350 ns inputs at 0 V, after a
+* VDD-to-0 step between samples.
+vsource source 0 pwl(0 {vdd/2} 175n {vdd/2} 176n {vdd} 275n {vdd} 276n 0 375n 0 376n {vdd})
+xsource_p source in_p 0 rppd w=4u l=1.2u
+xsource_n source in_n 0 rppd w=4u l=1.2u
 xpump pump_a pump_b boost vdd 0 level_shifter
 xcore in_p in_n
 + dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
@@ -29,7 +29,9 @@ xcore in_p in_n
 + track hold hold_b kick_drive boost vdd 0 sampler_core
 
 * Plate switches, DAC and its control
-vdown down 0 0
+* Each hold pulls the MSB of both DACs to vss from 10 to 40 ns into hold, as
+* a conversion would.
+vdown down 0 pulse(0 {vdd} 60n 200p 200p {30n-200p} {period})
 xplate_p plate_p early_b vdd 0 bottom_plate_switch
 xplate_n plate_n early_b vdd 0 bottom_plate_switch
 xcontrol sampled down reset_b pull vnext 0 dac_control

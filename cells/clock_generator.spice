@@ -87,7 +87,7 @@ XCkick hold_copy vss cap_cmim w=5u l=5u ; 38 fF, P2b lets go before kick_drive f
 Xkick_gate_p kick_gate hold_copy vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ; sharp edge for the kick_drive fall
 Xkick_gate_n kick_gate hold_copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; kick_drive rise start
 Xkick_drive_p kick_drive kick_gate vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, even slow rise into C2
-Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 60 fF fall within 200 ps
+Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 60 fF fall within 200 ps, holds kick_drive against C2
 
 * Sense kick_drive high
 Xkick_low_p kick_low kick_drive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; track rise path
@@ -102,14 +102,14 @@ Xsampled_charge_p sampled_charge hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xsampled_charge_n sampled_charge hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; the resistor sets the delay
 Xsampled_delay_r sampled_charge sampled_delay vss rppd w=0.5u l=115u ; 60 kohm, sets the RC with Csampled
 XCsampled sampled_delay vss cap_cmim w=5.5u l=5.5u ; 46 fF, sets the hold to sampled delay
-Xsampled_ready_b_p sampled_ready_b sampled_delay vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; firm against the sampled stack
-Xsampled_ready_b_n sampled_ready_b sampled_delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; firm against the sampled stack
+Xsampled_ready_b_p sampled_ready_b sampled_delay vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ; firm against the sampled stack
+Xsampled_ready_b_n sampled_ready_b sampled_delay vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ; firm against the sampled stack
 
 * Drive sampled
 * sampled ends only once early_b has grounded the plates, so the DAC holds
 * its bottom plates at VDD while the wide plate switches close.
-Xsampled_p1 sampled_stack early_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 20 fF rise
-Xsampled_p2 sampled sampled_ready_b sampled_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 20 fF rise, lifts sampled_ready_b little
+Xsampled_p1 sampled_stack early_low vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; holds sampled against the DAC control edges
+Xsampled_p2 sampled sampled_ready_b sampled_stack vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; holds sampled against the DAC control edges
 Xsampled_n1 sampled early_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; falls as soon as the plates are grounded
 Xsampled_n2 sampled sampled_ready_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, sampled already low
 
