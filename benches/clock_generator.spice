@@ -34,11 +34,11 @@ xcore in_p in_n
 vdown down 0 pulse(0 {vdd} 60n 200p 200p {30n-200p} {period})
 xplate_p plate_p early_b vdd 0 bottom_plate_switch
 xplate_n plate_n early_b vdd 0 bottom_plate_switch
-xcontrol sampled down reset_b pull vnext 0 dac_control
+xcontrol sampled down reset_b reset_msb_b pull vnext 0 dac_control
 xdac_p plate_p dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
-+ reset_b pull vnext 0 dac_array
++ reset_b reset_msb_b pull vnext 0 dac_array
 xdac_n plate_n dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
-+ reset_b pull vnext 0 dac_array
++ reset_b reset_msb_b pull vnext 0 dac_array
 
 * Wire loads of the top level
 xwire_track track 0 cparasitic c=6f

@@ -88,6 +88,10 @@ Xkick_gate_p kick_gate hold_copy vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ; sha
 Xkick_gate_n kick_gate hold_copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; kick_drive rise start
 Xkick_drive_p kick_drive kick_gate vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, even slow rise into C2
 Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 60 fF fall within 200 ps, holds kick_drive against C2
+* Hold kick_drive low in track. On a slow supply ramp the delays exceed a
+* phase, and a late kick_drive rise in track lifted the floating kick above
+* VDD. In normal operation kick_drive is already low whenever track is high.
+Xkick_clear_n kick_drive track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; overcomes the long pull-up
 
 * Sense kick_drive high
 Xkick_low_p kick_low kick_drive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; track rise path
@@ -104,13 +108,17 @@ Xsampled_delay_r sampled_charge sampled_delay vss rppd w=0.5u l=115u ; 60 kohm, 
 XCsampled sampled_delay vss cap_cmim w=5.5u l=5.5u ; 46 fF, sets the hold to sampled delay
 Xsampled_ready_b_p sampled_ready_b sampled_delay vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ; firm against the sampled stack
 Xsampled_ready_b_n sampled_ready_b sampled_delay vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ; firm against the sampled stack
+XCsampled_ready_b sampled_ready_b vss cap_cmim w=2u l=2u ; 6 fF, keeps the sampled fall from kicking this node below vss
 
 * Drive sampled
 * sampled ends only once early_b has grounded the plates, so the DAC holds
 * its bottom plates at VDD while the wide plate switches close.
-Xsampled_p1 sampled_stack early_low vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; holds sampled against the DAC control edges
-Xsampled_p2 sampled sampled_ready_b sampled_stack vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; holds sampled against the DAC control edges
+Xsampled_p1 sampled_stack early_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; Csampled_out rise within 1 ns at slow
+Xsampled_p2 sampled sampled_ready_b sampled_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; Csampled_out rise within 1 ns at slow
 Xsampled_n1 sampled early_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; falls as soon as the plates are grounded
 Xsampled_n2 sampled sampled_ready_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, sampled already low
+* The SAR logic that reads sampled kicks it through its gate-drain
+* capacitance when its other inputs switch, faster than any driver answers.
+XCsampled_out sampled vss cap_cmim w=4u l=4u ; 25 fF, holds such a kick to a few tens of millivolts
 
 .ends clock_generator
