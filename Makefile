@@ -3,13 +3,15 @@
 CONFIG := signoff/amethyst.toml
 SIM_DIR := build/signoff/amethyst.sim.sfdr/spec/sfdr/tt
 TIGHT_DIR := build/tolerance
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/sampler_core.gds
 
-.PHONY: all sfdr test measure-tests signoff tolerance clean
+.PHONY: all sfdr test measure-tests signoff tolerance layout layout-picture clean
 
 all: sfdr
 
 # Typical-corner SFDR of the transistor circuit and its spectrum plot
-sfdr:
+sfdr: layout
 	signoff sim $(CONFIG) sfdr --corner tt
 	python3 scripts/sfdr.py --dir $(SIM_DIR) --plot doc/sfdr_spectrum.png
 
@@ -19,7 +21,7 @@ test: measure-tests signoff
 measure-tests:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -27,11 +29,19 @@ signoff:
 	done
 
 # SFDR deck rerun at ten times tighter reltol and chgtol, outside CI
-tolerance:
+tolerance: layout
 	mkdir -p $(TIGHT_DIR)
 	sed -e 's/reltol=1e-5/reltol=1e-6/; s/chgtol=1e-17/chgtol=1e-18/' benches/sfdr.spice > $(TIGHT_DIR)/sfdr.spice
 	{ echo 'name = "amethyst_tolerance"'; sed -e 's|benches/sfdr.spice|$(TIGHT_DIR)/sfdr.spice|' $(CONFIG); } > $(TIGHT_DIR)/amethyst.toml
 	signoff sim $(TIGHT_DIR)/amethyst.toml sfdr --corner tt
+
+# Drawn sampler core, written to $(CORE_GDS)
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_core.tcl < /dev/null
+
+# Picture of the drawn core, a generated file that is committed
+layout-picture: layout
+	klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/sampler_core_layout.png -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -50,11 +50,6 @@ xn5 boot_bottom hold vss vss sg13_lv_nmos w=0.15u l=0.5u   ; slow, so N4 refills
 * track conducts even when the pump has never cycled.
 xpstart boot_top gate vdd boot_top sg13_lv_pmos w=0.15u l=1u ; weak, so it steals little from Cb as track starts
 
-* Estimated wire loads
-xwire_gate gate vss cparasitic c=4f
-xwire_top boot_top vss cparasitic c=3f
-xwire_bottom boot_bottom vss cparasitic c=3f
-xwire_kick kick vss cparasitic c=1f
 .ends sampler_side
 
 * Both sides, N mirrored about the differential axis
