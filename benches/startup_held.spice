@@ -1,6 +1,7 @@
 Start-up on a 10 us supply ramp with the clock held low until the ramp ends
 .include benches/harness.spice
 .include cells/amethyst_sampler.spice
+.include benches/sampler_nodes.spice
 .option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
 .param period=100n
 
@@ -22,18 +23,18 @@ xbench clock_source source_p source_n down plate_p plate_n sampled vdd vnext 0
 
 .control
 set num_threads=1
-save v(vdd) v(xbench.xdut.track) v(xbench.xdut.xcore.xside_p.gate) v(xbench.in_p)
-+ v(xbench.xdut.xcore.xside_n.gate) v(xbench.in_n)
+
 tran 200p 10.6u 0 500p uic
 
-* Write the table for the count
+* Write the tables for the stress count and the track count
+set wr_vecnames
+set wr_singlescale
+wrdata stress.txt all
 let track = v(xbench.xdut.track)
 let gate_p = v(xbench.xdut.xcore.xside_p.gate)
 let in_p = v(xbench.in_p)
 let gate_n = v(xbench.xdut.xcore.xside_n.gate)
 let in_n = v(xbench.in_n)
-set wr_vecnames
-set wr_singlescale
 wrdata startup.txt vdd track gate_p in_p gate_n in_n
 .endc
 .end
