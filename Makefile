@@ -5,8 +5,9 @@ SIM_DIR := build/signoff/amethyst.sim.sfdr/spec/sfdr/tt
 TIGHT_DIR := build/tolerance
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/sampler_core.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all sfdr test measure-tests signoff tolerance layout layout-picture clean
+.PHONY: all sfdr test measure-tests layout-rules signoff tolerance layout layout-picture clean
 
 all: sfdr
 
@@ -15,8 +16,8 @@ sfdr: layout
 	signoff sim $(CONFIG) sfdr --corner tt
 	python3 scripts/sfdr.py --dir $(SIM_DIR) --plot doc/sfdr_spectrum.png
 
-# Measurement tests, then the sign-off on every configuration
-test: measure-tests signoff
+# Measurement tests, the own layout rules, then the sign-off on every configuration
+test: measure-tests layout-rules signoff
 
 measure-tests:
 	python3 -m pytest -q tests
@@ -38,6 +39,10 @@ tolerance: layout
 # Drawn sampler core, written to $(CORE_GDS)
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_core.tcl < /dev/null
+
+# Latch-up tie distance and wide-metal spacing of the drawn core
+layout-rules: layout
+	$(PYTHON_EXE) scripts/layout_rules.py $(CORE_GDS)
 
 # Picture of the drawn core, a generated file that is committed
 layout-picture: layout

@@ -14,16 +14,19 @@ set sizes {
     n1      {nmos 1    0.13 1}
     n2      {nmos 0.3  0.13 1}
     n1b     {nmos 0.3  0.13 1}
-    p2      {pmos 0.15 0.5  1}
+    p2      {pmos 0.15 0.85 1}
     p2b     {pmos 0.5  0.13 1}
-    n3b     {nmos 1    0.13 1}
-    n3      {nmos 0.15 0.5  1}
-    keeper  {pmos 0.15 0.5  1}
-    n4      {nmos 1    0.13 1}
+    n3b     {nmos 1.5  0.13 1}
+    n3      {nmos 0.2  0.35 1}
+    n3c     {nmos 0.5  0.13 1}
+    keeper  {pmos 0.15 2    1}
+    n4      {nmos 1.2  0.5  1}
     n5      {nmos 0.15 0.5  1}
     pstart  {pmos 0.15 1    1}
     cb      {cmim 20   20}
-    c2      {cmim 4    4}
+    c2      {cmim 3    3}
+    cbottom {cmim 6.3  6.3}
+    middle_cap {cmim 3 3}
     steady  {cmim 6.3  6.3}
 }
 
@@ -45,12 +48,15 @@ set terminals {
     p2b     {kick hold_b vdd}
     n3b     {gate vdd middle}
     n3      {middle hold vss}
+    n3c     {middle kick_drive vss}
     keeper  {middle hold vdd}
     n4      {vdd boost boot_top}
     n5      {boot_bottom hold vss}
     pstart  {boot_top gate vdd}
     cb      {boot_top boot_bottom}
     c2      {kick_drive kick}
+    cbottom {boot_bottom vss}
+    middle_cap {middle vss}
     steady  {dac7 vss}
 }
 
@@ -66,7 +72,7 @@ set row_main {
 }
 set row_driver {
     {ptap vss up}
-    {n1 down} {n5 down} {n2 down} {n1b down} {n3 up}
+    {n1 down} {n5 down} {n2 down} {n1b down} {n3 up} {n3c up}
     {well vdd {{keeper up} {ntap vdd down} {p2b down}}}
     {n3b up}
     {well boot_top {{p2 up} {ntap boot_top both} {pstart down}}}
@@ -115,6 +121,8 @@ set axis_gap 1.0
 set rows_left 3.0
 set cap_lift 0.6
 set cap_gap 0.6
+set cap_inset 0.8
+set top_metal_space 1.64
 
 
 # Geometry
@@ -525,10 +533,12 @@ proc land {x y} {
     square via4 $x $y 0.2
 }
 
-# Run TopMetal1 from a top plate past its lower edge to a TopVia1
-proc top_plate_drop {x plate_edge track_y} {
-    set via_y [expr {$plate_edge - 0.9}]
-    rect m6 [expr {$x - 0.82}] [expr {$plate_edge + 2.0}] [expr {$x + 0.82}] [expr {$via_y - 0.73}]
+# Run TopMetal1 from a top plate past its lower (-1) or upper (1) edge
+# to a TopVia1, then Metal5 to the track
+proc top_plate_drop {x plate_edge track_y {direction -1}} {
+    set via_y [expr {$plate_edge + $direction * 0.9}]
+    rect m6 [expr {$x - 0.82}] [expr {$plate_edge - $direction * 2.0}] \
+        [expr {$x + 0.82}] [expr {$via_y + $direction * 0.73}]
     square via5 $x $via_y 0.62
     rect m5 [expr {$x - 0.2}] [expr {min($via_y, $track_y - 0.2)}] \
         [expr {$x + 0.2}] [expr {max($via_y, $track_y + 0.2)}]
@@ -558,7 +568,7 @@ proc pin_centre {pins net low high fallback} {
 
 proc build_side {} {
     global row_main row_driver left_trunks reach devices terminals
-    global axis_gap cap_lift cap_gap rows_left side_extent side
+    global axis_gap cap_lift cap_gap cap_inset top_metal_space rows_left side_extent side
     set reach [dict create]
 
     # Channel D from the axis, for the main row's drain and source straps
@@ -608,12 +618,12 @@ proc build_side {} {
     draw_straps g $into_g $tracks_g
     draw_straps h $into_h $tracks_h
 
-    # Place C2 and Cb above channel H, each plate dropping to its track
-    # above the centre of the pins that it serves
+    # Place C2, the Cb bottom-plate load and Cb above channel H, each
+    # plate dropping to its track above the centre of the pins it serves
     set cap_bottom [expr {$top_h + $cap_lift}]
     set cap_top $cap_bottom
     set x $rows_left
-    foreach cap {c2 cb} {
+    foreach cap {c2 cbottom cb} {
         lassign [dict get $devices $cap bbox] left bottom right top
         set centre_x [expr {$x - $left}]
         set centre_y [expr {$cap_bottom - $bottom}]
@@ -651,6 +661,21 @@ proc build_side {} {
         [expr {$top_x + 0.2}] [expr {max($centre_y + 0.31, $dac7_y + 0.2)}]
     land $top_x $dac7_y
     dict lappend reach d/dac7 $top_x
+
+    # Place the middle capacitor right of it, its bottom plate landed on
+    # the vss track below and its top plate raised to the middle track
+    lassign [dict get $devices middle_cap bbox] left bottom right top
+    set centre_x [expr {$top_x + 0.73 + $top_metal_space - $cap_inset - $left}]
+    set centre_y [expr {$high_main - $top}]
+    place [dict get $devices middle_cap cell] middle_cap $centre_x $centre_y 0
+    set vss_y [lindex [dict get $tracks_d vss] 0]
+    if {$vss_y < $centre_y + $bottom + 0.3} {error "middle capacitor misses the vss track"}
+    land $centre_x $vss_y
+    dict lappend reach d/vss $centre_x
+    set top_x [pin_centre $into_g middle [expr {$centre_x + $left + 1.5}] \
+        [expr {$centre_x + $right - 1.5}] $centre_x]
+    top_plate_drop $top_x [expr {$centre_y + $top}] [lindex [dict get $tracks_g middle] 0] 1
+    dict lappend reach g/middle $top_x
 
     # Join the input tracks of channels D and H on the left
     set x_trunk [expr {$rows_left - 1.2}]
@@ -690,7 +715,7 @@ proc build_core {} {
             if {[dict exists $sizes [lindex $member 0]]} {make_mos {*}$member}
         }
     }
-    foreach cap {cb c2 steady} {make_cap $cap}
+    foreach cap {cb cbottom c2 middle_cap steady} {make_cap $cap}
     puts "sampler_core: made [dict size $devices] device cells"
 
     # Build side P, then side N mirrored about the axis at y = 0

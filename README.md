@@ -56,7 +56,10 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the pac
 | Command | What it does |
 |---|---|
 | `make` | simulates the typical-corner SFDR of the transistor circuit, prints it and writes `doc/sfdr_spectrum.png` |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the measurement tests and the layout rules, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the sampler core in Magic and writes `build/layout/sampler_core.gds` |
+| `make layout-rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on the drawn core |
+| `make layout-picture` | writes the picture of the drawn core, `doc/sampler_core_layout.png` |
 | `make tolerance` | reruns the SFDR deck at ten times tighter reltol and chgtol (not part of CI) |
 
 ## Ports
