@@ -1,13 +1,19 @@
 # amethyst-sampler
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/amethyst.toml
 SIM_DIR := build/signoff/amethyst.sim.sfdr/spec/sfdr/tt
 TIGHT_DIR := build/tolerance
+CROSS_DIR := build/crossings
+MISMATCH_DIR := build/mismatch
+CROSSINGS := slow_hot,fast_hot_low,fast_cold_high,slow_best_passives,fast_worst_passives
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/sampler_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all sfdr test measure-tests layout-rules signoff tolerance layout layout-picture clean
+.PHONY: all sfdr test measure-tests layout-rules signoff tolerance crossings sfdr-mismatch layout layout-picture clean
 
 all: sfdr
 
@@ -35,6 +41,20 @@ tolerance: layout
 	sed -e 's/reltol=1e-5/reltol=1e-6/; s/chgtol=1e-17/chgtol=1e-18/' benches/sfdr.spice > $(TIGHT_DIR)/sfdr.spice
 	{ echo 'name = "amethyst_tolerance"'; sed -e 's|benches/sfdr.spice|$(TIGHT_DIR)/sfdr.spice|' $(CONFIG); } > $(TIGHT_DIR)/amethyst.toml
 	signoff sim $(TIGHT_DIR)/amethyst.toml sfdr --corner tt
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: layout
+	mkdir -p $(CROSS_DIR)
+	{ echo 'name = "amethyst_crossings"'; cat $(CONFIG) benches/crossings.toml; } > $(CROSS_DIR)/amethyst.toml
+	signoff sim $(CROSS_DIR)/amethyst.toml clock_generator level_shifter resistance droop stress \
+	  --corner $(CROSSINGS) -j 6 --out $(CROSS_DIR)/out | tee $(CROSS_DIR)/crossings.log
+
+# SFDR deck over ten fixed-seed mismatch samples at typical, outside CI
+sfdr-mismatch: layout
+	mkdir -p $(MISMATCH_DIR)
+	{ echo 'name = "amethyst_mismatch"'; cat $(CONFIG) benches/mismatch.toml; } > $(MISMATCH_DIR)/amethyst.toml
+	signoff sim $(MISMATCH_DIR)/amethyst.toml sfdr --corner tt --samples 10 -j 6 --out $(MISMATCH_DIR)/out \
+	  | tee $(MISMATCH_DIR)/mismatch.log
 
 # Drawn sampler core, written to $(CORE_GDS)
 layout:

@@ -2,7 +2,8 @@
 * Every node of every device under xbench.xdut, so that a start-up bench can
 * count device voltages without saving all of its long record. The stress
 * count stops on a node missing here, so a node added to a cell must be
-* added to this list as well.
+* added to this list as well. The core's nets carry the names of its
+* extracted layout (xside_p_gate for the gate of side P).
 .save vdd sampled plate_p plate_n
 + xbench.clock xbench.dac_n0 xbench.dac_n1 xbench.dac_n2 xbench.dac_n3 xbench.dac_n4
 + xbench.dac_n5 xbench.dac_n6 xbench.dac_n7 xbench.dac_nd xbench.dac_p0 xbench.dac_p1
@@ -19,11 +20,11 @@
 + xbench.xdut.xclock.sampled_ready_b xbench.xdut.xclock.sampled_stack
 + xbench.xdut.xclock.track_delay xbench.xdut.xclock.track_low xbench.xdut.xclock.track_stack
 + xbench.xdut.xpump.boost_b
-+ xbench.xdut.xcore.xside_p.boot_bottom xbench.xdut.xcore.xside_p.boot_top
-+ xbench.xdut.xcore.xside_p.gate xbench.xdut.xcore.xside_p.kick
-+ xbench.xdut.xcore.xside_p.middle
-+ xbench.xdut.xcore.xside_n.boot_bottom xbench.xdut.xcore.xside_n.boot_top
-+ xbench.xdut.xcore.xside_n.gate xbench.xdut.xcore.xside_n.kick
-+ xbench.xdut.xcore.xside_n.middle
++ xbench.xdut.xcore.xside_p_boot_bottom xbench.xdut.xcore.xside_p_boot_top
++ xbench.xdut.xcore.xside_p_gate xbench.xdut.xcore.xside_p_kick
++ xbench.xdut.xcore.xside_p_middle
++ xbench.xdut.xcore.xside_n_boot_bottom xbench.xdut.xcore.xside_n_boot_top
++ xbench.xdut.xcore.xside_n_gate xbench.xdut.xcore.xside_n_kick
++ xbench.xdut.xcore.xside_n_middle
 + xbench.xdut.xplate_p.plate_gate xbench.xdut.xplate_p.plate_middle xbench.xdut.xplate_p.late_gate
 + xbench.xdut.xplate_n.plate_gate xbench.xdut.xplate_n.plate_middle xbench.xdut.xplate_n.late_gate

@@ -31,9 +31,9 @@ set wr_vecnames
 set wr_singlescale
 wrdata stress.txt all
 let track = v(xbench.xdut.track)
-let gate_p = v(xbench.xdut.xcore.xside_p.gate)
+let gate_p = v(xbench.xdut.xcore.xside_p_gate)
 let in_p = v(xbench.in_p)
-let gate_n = v(xbench.xdut.xcore.xside_n.gate)
+let gate_n = v(xbench.xdut.xcore.xside_n_gate)
 let in_n = v(xbench.in_n)
 wrdata startup.txt vdd track gate_p in_p gate_n in_n
 .endc
