@@ -104,7 +104,7 @@ XCtrack_start kick_late vss cap_cmim w=3.5u l=3.5u ; 19 fF, track rises after ki
 * Delay sampled
 Xsampled_charge_p sampled_charge hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; the resistor sets the delay
 Xsampled_charge_n sampled_charge hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; the resistor sets the delay
-Xsampled_delay_r sampled_charge sampled_delay vss rppd w=0.5u l=115u ; 60 kohm, sets the RC with Csampled
+Xsampled_delay_r sampled_charge sampled_delay vss rppd w=0.5u l=80u ; 42 kohm, sets the RC with Csampled
 XCsampled sampled_delay vss cap_cmim w=5.5u l=5.5u ; 46 fF, sets the hold to sampled delay
 Xsampled_ready_b_p sampled_ready_b sampled_delay vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ; firm against the sampled stack
 Xsampled_ready_b_n sampled_ready_b sampled_delay vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ; firm against the sampled stack

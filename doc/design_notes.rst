@@ -159,3 +159,92 @@ from drain to source with its input at 0 V. `sampled` now falls when
 early_b falls, so the DAC holds its bottom plates at VDD until the plates
 are grounded. This moves the end of `sampled` by a few hundred
 picoseconds against the plan's order.
+
+Hold start overstressing N1 and N2
+----------------------------------
+
+At the fast corner with the input at VDD, a 1 um by 0.13 um N4 dragged
+boot_top from 2.6 V to 1.35 V within 0.3 ns of boost rising, while N1
+still tied boot_bottom to the input. Cb kicked boot_bottom down to
+0.95 V and the weak P2 let the gate lag near 2.5 V, so N1 and N2 saw
+1.48 V from gate to source. A short N4 spread its current by 3.3 times
+over the corners (366 uA at fast, 112 uA at slow), and one narrow
+enough for the fast corner was too weak at the slow corner, where the
+gate must be below about 1.6 V before N3 fires or N3b is overstressed.
+A long N4 (1.2 um by 0.5 um) spreads least, 200 uA at fast and 120 uA
+at slow. Its larger gate then kicked boot_bottom to -0.145 V when boost
+fell at the start of track, so a 60 fF capacitor now loads boot_bottom.
+It also holds boot_bottom up while Cb feeds the gate before N1 conducts.
+
+Midpoint and kick past the rails
+--------------------------------
+
+The hold edge and the keeper's charge lifted the N3/N3b midpoint above
+VDD at the start of hold, and kick lagged boot_bottom at the start of
+track, which put -1.31 V on P2. A 13 fF capacitor on the midpoint and a
+smaller C2 (13 fF) fixed both. A DAC bit falling to vss in hold then
+pulled the gate below vss through the N0 overlap, so N3c, gated by
+kick_drive, holds the gate down once hold is under way.
+
+Plate dip at the start of track
+-------------------------------
+
+At the fast corner the top plate fell to -125 mV after a VDD-to-0 step.
+Most of it came from the keeper, which through N3b lifted the gate to
+VDD - Vtn early in track and turned N0 on hard while the plate switch
+was still closing. The keeper is now 2 um long, since it only has to
+restore the midpoint. The plate switch's midpoint was also kicked by the
+upper device's channel charge, so the lower device now closes first and
+opens last on its own driver.
+
+Bench DAC bits floating during the MSB pull
+-------------------------------------------
+
+The stress bench's conversion pulls the MSB to vss and back. The bench
+DAC let the other bits float while it did, so the MSB's return lifted
+them above VDD and N0 saw too much from gate to source. The bench's DAC
+control now holds every other bit at VDD through the pull, as a SAR's
+drivers would, and the MSB's own reset device returns it over about
+2 ns.
+
+Clock generator rebuilt on capacitor delays
+-------------------------------------------
+
+The long-channel delay nodes could not be kept within the rails while
+the timing gaps held, so the block was rebuilt with every delay set by
+a kit capacitor, or an rppd resistor with one, and with the input that
+changes first next to the rail in every stack. In the whole circuit
+three more failures showed:
+
+- The SAR logic that reads ``sampled`` kicked it 91 mV above VDD at
+  typical through its gate-drain capacitance, faster than the 1.2 um
+  output stack could answer. A 25 fF capacitor now holds ``sampled``, and
+  the output stack went back to 0.6 um.
+- On the supply ramp the delays exceed a phase at about half of VDD, so
+  kick_drive rose late, in track, and lifted the floating kick node
+  above VDD (N2 and P2 at 147 mV over the instantaneous VDD). A PMOS in
+  series with the kick_drive pull-up, gated by hold_b, was tried first,
+  on either side of the long device. Its floating stack node was kicked
+  above VDD by hold_b or by the long device's gate, up to 236 mV over at
+  the slow corner. An NMOS gated by track now holds kick_drive low in
+  track. In normal operation kick_drive is already low whenever track
+  is high, so the two never fight.
+- At the slow corner ``sampled`` rose 10.9 ns after the clock fell with the
+  extracted core, past the 10 ns allowed. The sampled delay resistor was
+  shortened from 60 kohm to 42 kohm, which gives 9.8 ns. The gate is at
+  vss about 7 ns after the sampling instant at the slow corner, so
+  ``sampled`` still comes after it.
+- With ``sampled`` that late, the droop bench read 2.05 mV and then
+  0.62 mV at the slow corner, because the bench DAC was still returning
+  to VDD when the held voltage was first read, 5 ns after ``sampled``.
+  The droop bench's hold is now 130 ns, and it reads the held voltage
+  from 20 ns to 120 ns after the clock falls: 0.0045 mV at the slow
+  corner.
+
+Track resistance of the extracted core
+--------------------------------------
+
+The drawn core reads 285.9 ohm at the slow corner against 273.3 ohm on
+the schematic with its estimated wire loads. The extra comes from the
+wiring of the gate and the N0 segments. It is within the 300 ohm limit
+with a margin of 5 %.

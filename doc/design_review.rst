@@ -28,7 +28,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - P2b is gated by hold_b and C2 is driven by kick_drive, which
        falls only after hold_b has released the kick node.
      - stress, input at 0 V at track start, every corner
-     - open: P2 gate-source reaches VDD + 110 mV at track start at typical
+     - met: P2 within VDD + 41 mV at every corner (schematic core)
    * - 2
      - A fast rise of C2's plate at hold start, with only P2b holding
        the kick node, lifted it to 1.9 to 2.2 V at the fast corner with
@@ -37,7 +37,8 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - kick_drive rises over at least 12 time constants of P2b on the
        kick node and falls fast.
      - stress, inputs at VDD and at the top of the range
-     - open: core 158 mV over at fast
+     - met: P2b, N1b and N2 within VDD + 66 mV at every corner
+       (schematic core)
    * - 3
      - N0 conducting while the plate still floated at track start took
        the plate to -0.8 V.
@@ -47,7 +48,8 @@ A row whose result is still open is also listed in ``signoff/pending``.
        that N0 turns on over a few nanoseconds, because the plate switch
        alone cannot carry the DAC's swing back to the input.
      - stress, VDD-to-0 step between samples; plate minimum
-     - open: core 158 mV over at fast
+     - met: plate minimum -84, -87 and -77 mV at typical, slow and
+       fast (extracted core)
    * - 4
      - A DAC reset driven from the clock pulled the DAC up while the
        plates were still grounded.
@@ -63,7 +65,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - The pump's capacitor ratio sets boost near 1.9 VDD, and Cb is
        about 20 times the gate load.
      - stress, input at 0 V
-     - open: core 158 mV over at fast
+     - met: N4 within VDD at every corner (schematic core)
    * - 6
      - An input step at the clock's fall moved the floating plate down
        before N0 opened.
@@ -71,14 +73,16 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - The input may change only once ``sampled`` is high. N4 spreads
        its step over a few nanoseconds.
      - droop (step when sampled rises), stress (plate minimum)
-     - droop 0.029 mV at fast; stress open
+     - droop 0.027 mV at fast; plate minimum -87 mV at slow (extracted
+       core)
    * - 7
      - For inputs near VDD, N3b's drain-source margin was about 50 mV
        with N3 and N3b equal.
      - minor
-     - N3b is 1 um against N3's 0.15 um / 0.5 um.
+     - N3b is 1.5 um against N3's 0.2 um / 0.35 um.
      - stress, input at VDD, fast corner
-     - open: core 158 mV over at fast
+     - met: N3b within VDD + 84 mV at typical, 68 mV at fast (schematic
+       core)
    * - 8
      - N3b alone lifts the gate to VDD - Vtn, so a start-up count could
        pass with no bootstrap.
@@ -153,4 +157,120 @@ A row whose result is still open is also listed in ``signoff/pending``.
        the clock rises. The stress bench runs a conversion that takes
        the MSB to vss and back.
      - stress, conversion with the MSB at vss
-     - open: core 158 mV over at fast
+     - met: whole circuit within VDD + 84, 87 and 90 mV at typical,
+       slow and fast (extracted core)
+   * - R4
+     - Hold start overstressed N1 and N2. At the fast corner with the
+       input at VDD, boost rose with early_b and N4 dragged boot_top
+       from 2.6 V to 1.35 V within 0.3 ns while N1 still tied
+       boot_bottom to the input. Cb kicked boot_bottom to 0.95 V and the
+       weak P2 let the gate lag near 2.5 V, so N1 and N2 reached 1.48 V
+       gate-source.
+     - serious
+     - N4 is long (1.2 um / 0.5 um), which spreads its current least
+       over the corners (200 uA at fast, 120 uA at slow), and a 60 fF
+       capacitor on boot_bottom holds it within 60 mV of vss when the
+       boost falls. The weak P2 stays (0.15 um / 0.85 um).
+     - stress, input at VDD, every corner
+     - met: N1 and N2 within VDD + 61 mV at every corner (schematic
+       core)
+   * - R5
+     - P2 reached -1.31 V gate-source 3.6 ns into track at typical, and
+       N3 1.305 V drain-source 2.3 ns into hold, with the N3/N3b
+       midpoint lifted above VDD.
+     - serious
+     - C2 shrinks to 13 fF, so kick follows boot_bottom once N1b
+       closes, and 13 fF on the midpoint takes the keeper's charge as
+       hold rises. N3c, gated by kick_drive, holds the gate down when a
+       DAC bit falls in hold.
+     - stress, every corner
+     - met: P2 within VDD + 41 mV, N3 within VDD + 53 mV (schematic
+       core)
+   * - R6
+     - The top plate fell to -125 mV at the fast corner after the
+       VDD-to-0 step.
+     - serious
+     - The keeper is long (0.15 um / 2 um), because through N3b it
+       lifted the gate to VDD - Vtn early in track and turned N0 on
+       hard. The plate switch's lower device now closes first and opens
+       last, so it takes the upper device's channel charge off the
+       midpoint. The stress bench prints when N0 opens.
+     - stress, plate minimum and open_ns, every corner
+     - plate -84, -87 and -77 mV; N0 opens 3.7, 5.8 and 3.0 ns after
+       the sampling instant at typical, slow and fast (extracted core)
+   * - R7
+     - The clock generator's long-channel delay nodes were kicked past
+       the rails (track_delay from -0.63 V to VDD + 0.6 V at fast).
+     - serious
+     - Every delay is set by a kit capacitor, or an rppd resistor with
+       one, and every stack has the first-changing input at the rail.
+       A 25 fF capacitor holds ``sampled`` against the kick of the SAR
+       logic that reads it, and kick_drive is held low in track.
+     - clock_generator block bench and stress, every corner
+     - met: block within VDD + 52 mV at typical and slow; ``sampled``
+       9.6 ns after the sampling instant at slow
+   * - R8
+     - The device voltages on the supply ramp were not measured, and the
+       pump's first cycle after a ramp with the clock held low put 210
+       to 520 mV too much on M1 and M2.
+     - serious
+     - The start-up benches count the stress from time zero, held by
+       the startup_stress and startup_held_stress rows. boost_b swings
+       0.68 VDD, M1 and M2 are wider, and diode-connected NMOS devices
+       precharge both pump tops.
+     - startup and startup_held, every corner
+     - see ``signoff/pending``
+   * - R9
+     - The droop bench stepped its input 6 ns after the clock fell,
+       whatever ``sampled`` did.
+     - minor
+     - The step comes 11 ns after the clock falls, and the deck prints
+       no figure unless ``sampled`` rose before it.
+     - droop, every corner
+     - ``sampled`` 3.6, 4.4 and 3.8 ns after the clock fell at
+       typical, slow and fast
+   * - 15
+     - N4 pulled boot_top down while N1 held boot_bottom at the input
+       (the first circuit's R4 case).
+     - serious
+     - As R4: a long N4 and the weak P2, so boot_bottom stays within
+       the margin of N1 and N2, N3b within VDD + 100 mV and N4 within
+       VDD.
+     - stress, input at VDD, every corner
+     - met, as R4
+   * - 16
+     - A strong P2 cannot be turned off in hold with the input at 0 V.
+     - serious
+     - P2 stays weak, so the hold state has no static path.
+     - stress and power, input at 0 V
+     - power 7.7 uW at typical (schematic core)
+   * - 17
+     - Widening the plate switch costs drive power and puts its own
+       charge on the plate.
+     - serious
+     - The plate switch keeps its size, and the slow gate rise at the
+       start of track stays.
+     - stress plate minimum; power
+     - met, as R6
+   * - 18
+     - A plain precharge of the pump to VDD makes the held-clock ramp
+       worse.
+     - serious
+     - The precharge uses diode-connected NMOS devices to VDD - Vt.
+     - startup_held, stress from time zero
+     - see ``signoff/pending``
+   * - 19
+     - The plate follows the input until N0 opens, so N0 should open
+       within about 3 ns of the sampling instant.
+     - serious
+     - open_ns is printed by the stress bench. It is 5.8 ns at slow,
+       where N4's drag of the gate before N3 fires takes longest; the
+       plate stays within the row there (-87 mV).
+     - stress, open_ns and plate minimum, every corner
+     - 3.7, 5.8 and 3.0 ns; the plate row met (extracted core)
+   * - 20
+     - The droop bench stepped its input whatever ``sampled`` did.
+     - minor
+     - As R9.
+     - droop, every corner
+     - as R9
