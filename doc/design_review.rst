@@ -208,7 +208,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
        logic that reads it, and kick_drive is held low in track.
      - clock_generator block bench and stress, every corner
      - met: block within VDD + 52 mV at typical and slow; ``sampled``
-       9.6 ns after the sampling instant at slow
+       9.8 ns after the clock fell at slow (extracted core)
    * - R8
      - The device voltages on the supply ramp were not measured, and the
        pump's first cycle after a ramp with the clock held low put 210
@@ -225,10 +225,12 @@ A row whose result is still open is also listed in ``signoff/pending``.
        whatever ``sampled`` did.
      - minor
      - The step comes 11 ns after the clock falls, and the deck prints
-       no figure unless ``sampled`` rose before it.
+       no figure unless ``sampled`` rose before it. The held voltage is
+       read from 20 ns to 120 ns into a 130 ns hold.
      - droop, every corner
-     - ``sampled`` 3.6, 4.4 and 3.8 ns after the clock fell at
-       typical, slow and fast
+     - ``sampled`` 6.1, 9.8 and 4.4 ns after the clock fell at
+       typical, slow and fast; droop 0.0006, 0.0045 and 0.027 mV
+       (extracted core)
    * - 15
      - N4 pulled boot_top down while N1 held boot_bottom at the input
        (the first circuit's R4 case).
