@@ -9,6 +9,7 @@ import table
 
 SAMPLE_RATE = 10e6
 HIGHEST_HARMONIC = 9
+FLOOR_DBC = -240
 
 
 def harmonic_on(spur_bin, tone_bin, samples):
@@ -20,6 +21,19 @@ def harmonic_on(spur_bin, tone_bin, samples):
         if alias == spur_bin:
             return order, folded
     return None, False
+
+
+def harmonic_bin(order, tone_bin, samples):
+    alias = order * tone_bin % samples
+    return samples - alias if alias > samples // 2 else alias
+
+
+def harmonic_dbc(amplitude, order, tone_bin, samples):
+    level = amplitude[harmonic_bin(order, tone_bin, samples)] / amplitude[tone_bin]
+    if level <= 10 ** (FLOOR_DBC / 20):
+        table.log(f"harmonic {order} below {FLOOR_DBC} dBc, printed at that floor")
+        return FLOOR_DBC
+    return 20 * math.log10(level)
 
 
 def spur_phase(spectrum, spur_bin, tone_bin, samples):
@@ -107,6 +121,8 @@ def measure(folder, arguments):
         ("spur_bin", spur_bin, 0),
         ("spur_phase_deg", phase, 2),
         ("fundamental_v", fundamental, 6),
+        ("hd2_dbc", harmonic_dbc(amplitude, 2, tone_bin, samples), 2),
+        ("hd3_dbc", harmonic_dbc(amplitude, 3, tone_bin, samples), 2),
     ]
 
 

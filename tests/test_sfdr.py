@@ -44,13 +44,15 @@ def test_third_harmonic(tmp_path):
     assert figures["spur_bin"] == 29
     assert figures["spur_phase_deg"] == pytest.approx(40, abs=1)
     assert figures["fundamental_v"] == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert figures["hd3_dbc"] == pytest.approx(-70, abs=0.1)
+    assert figures["hd2_dbc"] == -240
 
 
 def test_figure_lines_only(tmp_path):
     record(tmp_path)
     result, figures = run_script(tmp_path)
-    assert list(figures) == ["sfdr_db", "spur_bin", "spur_phase_deg", "fundamental_v"]
-    assert all(re.fullmatch(r"[a-z_]+ = -?[0-9]+(\.[0-9]+)?", line) for line in result.stdout.splitlines())
+    assert list(figures) == ["sfdr_db", "spur_bin", "spur_phase_deg", "fundamental_v", "hd2_dbc", "hd3_dbc"]
+    assert all(re.fullmatch(r"[a-z_0-9]+ = -?[0-9]+(\.[0-9]+)?", line) for line in result.stdout.splitlines())
 
 
 def test_run_folder_from_environment(tmp_path):
@@ -68,6 +70,7 @@ def test_second_harmonic_folds(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["spur_bin"] == 2
     assert figures["sfdr_db"] == pytest.approx(66, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(-66, abs=0.1)
     assert figures["spur_phase_deg"] == pytest.approx(40, abs=1)
 
 
