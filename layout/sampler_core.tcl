@@ -758,6 +758,28 @@ proc build_core {} {
         }
     }
 
+    # Label each side's driver nets on a track, so that a bench can probe
+    # them by name even when the layout and the schematic differ
+    foreach side {p n} mirror {1 -1} {
+        set reach [dict get $side_extent $side reach]
+        foreach net {gate boot_top boot_bottom kick middle} {
+            foreach channel {g h} {
+                set tracks [dict get $side_extent $side tracks_$channel]
+                if {![dict exists $tracks $net]} continue
+                lassign [dict get $tracks $net] y width
+                set x [tcl::mathfunc::min {*}[dict get $reach $channel/$net]]
+                set y [expr {$mirror * $y}]
+                box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - $width / 2}]]um \
+                    [snap [expr {$x + 0.1}]]um [snap [expr {$y + $width / 2}]]um
+                label xside_${side}_$net c m3
+                set labelled 1
+                break
+            }
+            if {![info exists labelled]} {error "net $net of side $side has no track in channel G or H"}
+            unset labelled
+        }
+    }
+
     # Label the input and outputs at the left ends of channel D, and the
     # shared nets on their trunks at the axis
     set mirror 1
