@@ -8,12 +8,14 @@ SIM_DIR := build/signoff/amethyst.sim.sfdr/spec/sfdr/tt
 TIGHT_DIR := build/tolerance
 CROSS_DIR := build/crossings
 MISMATCH_DIR := build/mismatch
+MODEL_DIR := build/model_records
 CROSSINGS := slow_hot,fast_hot_low,fast_cold_high,slow_best_passives,fast_worst_passives
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/sampler_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all sfdr test measure-tests layout-rules signoff tolerance crossings sfdr-mismatch layout layout-picture clean
+.PHONY: all sfdr test measure-tests layout-rules signoff tolerance crossings sfdr-mismatch layout layout-picture \
+	model-parameters model-frequency model-amplitude clean
 
 all: sfdr
 
@@ -67,6 +69,22 @@ layout-rules: layout
 # Picture of the drawn core, a generated file that is committed
 layout-picture: layout
 	klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/sampler_core_layout.png -r layout/picture.py
+
+# Model parameters from the parameter benches at every corner, outside CI
+model-parameters: layout
+	mkdir -p $(MODEL_DIR)
+	{ echo 'name = "amethyst_model_records"'; cat $(CONFIG) benches/model_records.toml; } > $(MODEL_DIR)/amethyst.toml
+	signoff sim $(MODEL_DIR)/amethyst.toml model_parameters --corner tt,slow,fast -j 2 --out $(MODEL_DIR)/out \
+	  | tee $(MODEL_DIR)/parameters.log
+
+# Model SFDR against input frequency and level at every corner, outside CI
+model-frequency: model-parameters
+	python3 scripts/model_records.py frequency --parameters $(MODEL_DIR)/out/spec/model_parameters \
+	  --build $(MODEL_DIR) --table doc/model_frequency.csv --plot doc/model_frequency.png
+
+model-amplitude: model-parameters
+	python3 scripts/model_records.py amplitude --parameters $(MODEL_DIR)/out/spec/model_parameters \
+	  --build $(MODEL_DIR) --table doc/model_amplitude.csv --plot doc/model_amplitude.png
 
 clean:
 	rm -rf build

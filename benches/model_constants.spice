@@ -33,15 +33,15 @@ xdac_top top_driven bottom_held bottom_held bottom_held bottom_held bottom_held 
 * the steadying capacitor to the bit lines.
 vin in 0 {vdd/2}
 vcore core 0 dc {vdd/2} ac 1
+vside_n side_n 0 {vdd/2}
 vtrack track 0 0
 vhold hold 0 {vdd}
 vhold_b hold_b 0 0
 vkick kick_drive 0 {vdd}
 vboost boost 0 {2*vdd}
 xcore in in core core core core core core core core core
-+ hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n hold_n
++ side_n side_n side_n side_n side_n side_n side_n side_n side_n
 + track hold hold_b kick_drive boost vdd 0 sampler_core
-vhold_n hold_n 0 {vdd/2}
 
 .control
 set num_threads=1

@@ -43,15 +43,15 @@ All figures below come from `signoff run signoff/amethyst.toml` on the schematic
 | Late track phases on a 10 us ramp | 0 | 0, 0, 0 | typical, slow, fast | schematic |
 | Late track phases, clock held low through the ramp | 0 | 0, 0, 0 | typical, slow, fast | schematic |
 | Supply power | at most 25 uW | 6.59 uW | typical | schematic |
-| Model SFDR less transistor SFDR | at most 3 dB | not measured (open) | typical | no model yet |
+| Model SFDR less transistor SFDR | at most 3 dB | 2.46 dB (model 99.07 dB, transistors 101.53 dB) | typical | model, against the extracted core |
 
 The device-voltage row is open: the clock generator's long-L delay nodes are kicked past the rails, and the core alone reaches 158 mV over VDD at the fast corner. The SFDR deck takes 588 CPU seconds at typical (`/usr/bin/time make`), or 8.9 s per clock period over its 66 periods. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit), its SFDR moved from 104.22 dB to 104.20 dB. The pedestal is measured with both inputs held at mid-supply.
 
-The behavioural model, the drawn and extracted core and the planted faults are not built yet, so no figure here comes from a model or an extracted layout.
+The drawn and extracted core and the planted faults are not built yet, so apart from the model row no figure here comes from a model or an extracted layout.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, a tool that this project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in `signoff/pending`.
+You need ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, a tool that this project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -61,6 +61,9 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the pac
 | `make layout-rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on the drawn core |
 | `make layout-picture` | writes the picture of the drawn core, `doc/sampler_core_layout.png` |
 | `make tolerance` | reruns the SFDR deck at ten times tighter reltol and chgtol (not part of CI) |
+| `make model-parameters` | runs the model's parameter benches at typical, slow and fast |
+| `make model-frequency` | model SFDR against input frequency at every corner, written to `doc/model_frequency.csv` and `doc/model_frequency.png` (not part of CI) |
+| `make model-amplitude` | model SFDR against input level at every corner, written to `doc/model_amplitude.csv` and `doc/model_amplitude.png` (not part of CI) |
 
 ## Ports
 
@@ -89,6 +92,7 @@ The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `amethyst_sampler` |
 | `benches/` | one ngspice deck per row of the specification, and the shared harness with the DAC model |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench and its record testbench (see `doc/model.rst`) |
 | `scripts/` | the measurements that the decks hand their records to |
 | `tests/` | tests of those measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
