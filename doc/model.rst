@@ -1,0 +1,336 @@
+Behavioural model
+=================
+
+The real-number model in ``model/amethyst_sampler.sv`` describes both
+sides of the sampler, the clock phases and ``sampled`` by the equations of
+the circuit. It runs in Icarus Verilog (``iverilog -g2012``) and is used for
+the records that are too long for the transistors. Every parameter comes
+from a simulation of the transistor benches at the same corner, so you
+never type one in.
+
+Track
+-----
+
+While ``clock`` is high, each side is the network that the DAC sees in
+track. The input passes the source resistor of the testbench and the main
+switch into the DAC bit lines (node b). The DAC capacitance couples the bit
+lines to the top plate (node t), and the plate switch grounds the top plate.
+
+.. math::
+
+   (C_b + C_d)\,\dot b - C_d\,\dot t = \frac{u - b}{R_s + R(b)}
+
+   (C_t + C_d)\,\dot t - C_d\,\dot b = -\frac{t}{R_p}
+
+Here u is the input, R(b) is the main switch resistance of that side, C_b
+is the load on the bit lines, C_d is the DAC and C_t is the load on the top
+plate. The model takes R at the start of each step (10 ps by default) and
+solves the linear pair exactly over the step. The plate switch's fast pole
+stays stable at any step because of this. At the start of track the bit
+lines start at VDD and the top plate at 0 V, as the DAC reset leaves them.
+
+Sampling and hold
+-----------------
+
+The sampling instant is the falling edge of ``clock``, where the plate
+switch opens. The model holds the DAC voltage b - t of each side and adds
+half of the pedestal to side P and takes half from side N. In hold the
+differential moves towards zero at the droop rate, which is a share of the
+held differential per nanosecond. ``sampled`` rises a fixed delay after the
+sampling instant and falls at the rising edge of ``clock``. While ``clock``
+is unknown, both outputs are NaN and ``sampled`` is x, and the next rising
+edge starts a clean track.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 50
+
+   * - Port
+     - Direction
+     - Type
+     - Description
+   * - clock
+     - input
+     - logic
+     - high for track
+   * - in_p, in_n
+     - input
+     - real
+     - source voltages in V, ahead of the source resistors
+   * - dac_p, dac_n
+     - output
+     - real
+     - voltage on each side's DAC in V (bit lines less top plate), held
+       from the sampling instant until track starts
+   * - sampled
+     - output
+     - logic
+     - high once both main switches are off, until track starts
+
+Note that the transistor circuit reads the held sample on the top plates
+once the bit lines are back at VDD, where the differential has the opposite
+sign and about 3 % less amplitude. The model's outputs are referred to the
+input, so the pedestal is taken with the opposite sign of the pedestal
+bench's figure.
+
+Parameters
+----------
+
+``scripts/model_fit.py`` writes ``amethyst_parameters.svh`` into the run
+folder, and both the model and its testbenches include it. The main switch
+resistance is a polynomial of fourth order about mid-supply, fitted to the
+12 levels of the resistance bench for each side. The fit fails when any
+level is more than 1 % off the curve, and the model holds R constant
+outside the table. The source resistor, the plate switch and the
+capacitances come from ``benches/model_constants.spice``, which simulates
+the testbench's rppd resistor, the plate switch cell in track, the
+testbench's DAC array and the core in hold. C_b is the DAC array's bit-line
+parasitics together with the core's own load on its outputs.
+
+The values below come from ``make model-parameters`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 11 11 11
+
+   * - Parameter
+     - Bench
+     - tt
+     - slow
+     - fast
+   * - source resistor R_s (ohm)
+     - model_constants
+     - 95.27
+     - 103.34
+     - 87.30
+   * - plate switch R_p (ohm)
+     - model_constants
+     - 130.13
+     - 153.22
+     - 143.35
+   * - DAC C_d (fF)
+     - model_constants
+     - 1009.9
+     - 1109.7
+     - 910.2
+   * - bit-line load C_b (fF)
+     - model_constants
+     - 107.3
+     - 115.6
+     - 99.1
+   * - top-plate load C_t (fF)
+     - model_constants
+     - 20.0
+     - 22.0
+     - 18.0
+   * - R at mid-supply, side P / N (ohm)
+     - resistance
+     - 152.7 / 153.1
+     - 212.3 / 213.4
+     - 148.9 / 149.2
+   * - slope of R, side P / N (ohm/V)
+     - resistance
+     - 55.1 / 55.3
+     - 117.8 / 118.5
+     - 33.1 / 33.2
+   * - curvature of R, side P / N (ohm/V\ :sup:`2`)
+     - resistance
+     - 8.01 / 8.59
+     - 27.2 / 28.7
+     - 2.86 / 3.18
+   * - pedestal (mV)
+     - pedestal
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - droop (ppm of the held differential per ns)
+     - droop
+     - 0.256
+     - -26.5
+     - 0.382
+   * - ``sampled`` delay (ns)
+     - droop
+     - 6.884
+     - 10.920
+     - 5.066
+
+The pedestal bench has no mismatch at the nominal corners, so its figure
+is a few nanovolts there. At the slow corner ``sampled`` rises 10.92 ns
+after the sampling instant, and the droop bench starts reading its hold
+only 4 ns after that, so its figure there includes the DAC reset still
+settling rather than leakage.
+
+Running the model
+-----------------
+
+``make test`` runs the model's own tests with the other measurement tests.
+They fit synthetic benches with known answers and run the self-checking
+testbench ``model/amethyst_sampler_tb.sv``, which checks that:
+
+- a DC input is held with exactly its pedestal and droop, to 1 uV,
+- ``sampled`` rises the fitted delay after the sampling instant and falls
+  in track,
+- a small step in track leaves exp(-1) and exp(-2) of itself after one and
+  two time constants, taken as (R_s + R) (C_d + C_b) + R_p C_d,
+- a 1 Vppd tone comes back at its amplitude to 0.1 % and at its phase to
+  0.5 degree,
+- an unknown clock makes the outputs unknown.
+
+Every check prints what it compared, and any unknown output fails it. The
+tests also run the testbench against copies of the model with a swapped
+pedestal sign, a doubled time constant, swapped sides and a hidden unknown,
+and each copy must fail.
+
+The ``model`` bench of ``signoff/amethyst.toml`` is one command,
+``scripts/model_bench.py``. It simulates the constants, resistance,
+pedestal and droop decks at the corner, fits the model, simulates the
+transistor SFDR deck, and runs the model on the same record (64 coherent
+samples, bin 31, 10 MS/s, 1.6 Vppd). Both records go through the spectrum
+code of ``scripts/sfdr.py``. It prints ``model.sfdr_error_db`` and the
+fitted parameters, and it exits non-zero when any simulation fails.
+
+Agreement with the transistors
+------------------------------
+
+The specification compares the model with the transistors at the typical
+corner only. The other two corners below come from the same record run
+once outside CI (``signoff sim signoff/amethyst.toml sfdr --corner
+slow,fast`` against the model fitted by ``make model-parameters``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 22 14 18 18
+
+   * - Corner
+     - Model SFDR (dB)
+     - Transistor SFDR (dB), extracted core
+     - Difference (dB)
+     - Model spur phase (deg)
+     - Transistor spur phase (deg)
+   * - tt
+     - 99.07
+     - 101.53
+     - 2.46
+     - -93.87
+     - -95.44
+   * - slow
+     - 87.57
+     - 91.45
+     - 3.88
+     - -95.54
+     - -88.83
+   * - fast
+     - 109.04
+     - 92.60
+     - 16.44
+     - -93.51
+     - -49.96
+
+At every corner the largest spur of both is the third harmonic on bin 29.
+The phase is that of the spur against the cube of the tone. A lag of the
+held sample that grows at both ends of the range puts the third harmonic
+near -90 degrees, and a memoryless cubic puts it at 0 or 180 degrees.
+
+At typical and slow both third harmonics are lags from the curvature of the
+main switch resistance, and the model's is 1.33 and 1.56 times the
+transistors'. A run of the full-scale tone that records the main gate of
+side P shows that the gate lags its input in track by about 0.3 ns (the
+gate-to-input voltage falls 3.1 mV for every 10 V/us of input slope at
+typical), which the DC resistance sweep cannot see. This has not been
+shown to account for the difference.
+
+At the fast corner the transistors' third harmonic has a lag part about
+five times the model's and a memoryless part of about the same size, so
+the model misses a mechanism there. Its fast curves below overstate the
+SFDR by about 16 dB at 4.84 MHz, and you should not use them for the
+datasheet without that caveat.
+
+Long records
+------------
+
+``make model-frequency`` and ``make model-amplitude`` fit the model at
+every corner and run coherent records of 4096 samples with a 0.1 ns step.
+A step of 0.1 ns moves the SFDR by 0.01 dB against a 0.01 ns step at 1.6
+and 2.4 Vppd. They write the tables ``doc/model_frequency.csv`` and
+``doc/model_amplitude.csv`` and draw the plots below from them. To redraw a
+plot from its table, run for example
+``python3 scripts/model_records.py frequency --table doc/model_frequency.csv --plot doc/model_frequency.png --plot-only``.
+Every figure in this section comes from the model.
+
+.. image:: model_frequency.png
+
+.. image:: model_amplitude.png
+
+.. list-table:: Model SFDR (dB) at 1.6 Vppd
+   :header-rows: 1
+
+   * - Input frequency
+     - tt
+     - slow
+     - fast
+   * - 0.100 MHz
+     - 132.75
+     - 121.24
+     - 142.71
+   * - 0.999 MHz
+     - 112.77
+     - 101.27
+     - 122.73
+   * - 4.001 MHz
+     - 100.72
+     - 89.22
+     - 110.68
+   * - 4.841 MHz
+     - 99.07
+     - 87.57
+     - 109.03
+   * - 4.900 MHz
+     - 98.96
+     - 87.47
+     - 108.92
+
+.. list-table:: Model SFDR (dB) at 4.841 MHz
+   :header-rows: 1
+
+   * - Input swing
+     - tt
+     - slow
+     - fast
+   * - 16 mVppd (-40 dB)
+     - 163.81
+     - 151.17
+     - 171.57
+   * - 0.16 Vppd (-20 dB)
+     - 138.95
+     - 127.60
+     - 148.61
+   * - 1.6 Vppd (0 dB)
+     - 99.07
+     - 87.57
+     - 109.03
+   * - 2.16 Vppd
+     - 93.95
+     - 82.33
+     - 104.17
+   * - rail to rail (2 VDD)
+     - 92.17
+     - 82.33
+     - 101.10
+
+The third harmonic falls by 20 dB a decade of frequency, as a lag in
+track does, and by 40 dB a decade of level. Below -20 dB the largest spur
+is the second harmonic, which the small difference between the two sides'
+fitted resistance leaves.
+
+What the model leaves out
+-------------------------
+
+The model has no noise, no mismatch, no feedthrough of the input in hold
+and no signal-dependent charge injection. It leaves out the nonlinear
+junction capacitance on the top plate in hold, which is 6.8 fF at 0 V and
+5.4 fF at 1.2 V at typical, and the estimated wire loads of the top level.
+It lumps the nine main-switch segments into one switch, which changes the
+third harmonic by about 1 % because each segment is sized with its bit.
