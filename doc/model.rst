@@ -236,15 +236,14 @@ near -90 degrees, and a memoryless cubic puts it at 0 or 180 degrees.
 
 At typical and slow both third harmonics are lags from the curvature of the
 main switch resistance, and the model's is 1.33 and 1.56 times the
-transistors'. A run of the full-scale tone at typical that records side P
-in track gives a lag of the MSB bit line behind the input whose curvature
-term is about 60 % of what the resistance sweep predicts, so the
-transistors' resistance bends less in track than at DC. The same run shows
-the main gate lagging its input by about 0.3 ns (the gate-to-input voltage
-falls 3.1 mV for every 10 V/us of input slope), which the DC sweep cannot
-see. To first order such a lag moves the resistance with the input slope
-and adds a memoryless third harmonic, not a lag, so it does not explain
-the difference, and the cause is still open.
+transistors'. A run of the full-scale tone that records side P in track
+shows two effects that the DC resistance sweep cannot see. The main gate
+lags its input by about 0.3 ns (the gate-to-input voltage falls 3.1 mV for
+every 10 V/us of input slope at typical), and the gate drive also depends
+on the input at the start of that track phase (by about -6.5 mV/V). To
+first order both move the resistance by an odd function of the signal, so
+they add second and memoryless third harmonics but no lag, and neither
+explains the difference. Its cause is still open.
 
 At the fast corner the transistors' third harmonic has a lag part about
 five times the model's and a memoryless part of about the same size, so
