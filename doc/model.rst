@@ -249,7 +249,11 @@ At the fast corner the transistors' third harmonic has a lag part about
 five times the model's and a memoryless part of about the same size, so
 the model misses a mechanism there. Its fast curves below overstate the
 SFDR by about 16 dB at 4.84 MHz, and you should not use them for the
-datasheet without that caveat.
+datasheet without that caveat. The resistance sweep with no test current
+was run once at fast to look for leakage into the bit lines in track. It
+leaves the bit lines between -4 and +6 uV off the input over the whole
+range, almost linearly, which is far too small and too straight to give
+the missing harmonic.
 
 Long records
 ------------
