@@ -231,7 +231,7 @@ three more failures showed:
   is high, so the two never fight.
 - At the slow corner ``sampled`` rose 10.9 ns after the clock fell with the
   extracted core, past the 10 ns allowed. The sampled delay resistor was
-  shortened from 60 kohm to 42 kohm, which gives 9.8 ns. The gate is at
+  shortened from 60 kohm to 42 kohm, which gives 9.0 ns. The gate is at
   vss about 7 ns after the sampling instant at the slow corner, so
   ``sampled`` still comes after it.
 - With ``sampled`` that late, the droop bench read 2.05 mV and then
@@ -248,3 +248,37 @@ The drawn core reads 285.9 ohm at the slow corner against 273.3 ohm on
 the schematic with its estimated wire loads. The extra comes from the
 wiring of the gate and the N0 segments. It is within the 300 ohm limit
 with a margin of 5 %.
+
+Start-up on the supply ramp
+---------------------------
+
+Counting the device voltages from time zero of the 10 us ramp showed
+four failures, all at a supply well below 1.08 V, where the delays of
+the clock generator grow past a phase.
+
+- With the clock held low through the ramp, M4 lifts boost_b only to
+  VDD - Vt, so with a boost_b swing of 0.68 VDD M1 refilled C1 to only
+  about 0.85 V in the first track. boost then reached 1.87 V in the first
+  hold at the slow corner, N4 pulled the gate down too slowly before N3
+  fired, and N3b took 215 mV too much. boost_b now swings about 0.87 VDD.
+- With the clock running, a track phase at about half of VDD ended
+  before the DAC had settled through the weak N0, and N0 stayed on about
+  14 ns after the plate switch opened, so the floating plate followed
+  the bit lines to -119 mV at typical and -129 mV at the slow corner. A
+  timer in the clock generator, a copy of P2 charging 80 fF, now keeps
+  the plates grounded and ``sampled`` low through any hold whose track
+  ended before it ran out. At the slow corner it runs out about 32 ns
+  after the clock rises, inside the 50 ns track.
+- kick_drive was still rising when the next track began. Its pull-up
+  now conducts only while hold_b is low, with 6 fF on the stack node so
+  that the kick_gate edge cannot lift it above VDD, and an NMOS gated by
+  track holds kick_drive low in track.
+- Stack nodes left floating at a low supply (hold, pump_b, early_b and
+  the timer clear) were kicked below vss by the gate edge beside them,
+  and in the drawn core hold_b and boost pulled the neighbouring track
+  line below vss. Each such stack node has 6 fF, track has 11 fF, and
+  the hold, hold_b and track drivers are stronger.
+
+The start-up stress then reads 61, 78 and 67 mV with the clock running
+and 63, 65 and 67 mV with it held low, at typical, slow and fast, on
+the extracted core.
