@@ -48,7 +48,7 @@ tolerance: layout
 crossings: layout
 	mkdir -p $(CROSS_DIR)
 	{ echo 'name = "amethyst_crossings"'; cat $(CONFIG) benches/crossings.toml; } > $(CROSS_DIR)/amethyst.toml
-	signoff sim $(CROSS_DIR)/amethyst.toml clock_generator level_shifter resistance droop stress \
+	signoff sim $(CROSS_DIR)/amethyst.toml clock_generator startup_held resistance droop stress \
 	  --corner $(CROSSINGS) -j 6 --out $(CROSS_DIR)/out | tee $(CROSS_DIR)/crossings.log
 
 # SFDR deck over ten fixed-seed mismatch samples at typical, outside CI

@@ -23,5 +23,5 @@ xplate_bottom plate_middle late_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; a
 * The midpoint is lifted to VDD in hold, which turns the upper device
 * hard off.
 xmiddle plate_middle late_gate vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weak, little charge into the plate as it opens
-xsteady plate_middle vss cap_cmim w=3.6u l=3.6u ; 20 fF, shrinks the kick from the plate gate edges
+xsteady plate_middle vss cap_cmim w=4.5u l=4.5u ; 30 fF, shrinks the kick from the plate gate edges at track start
 .ends bottom_plate_switch

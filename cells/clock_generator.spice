@@ -85,7 +85,7 @@ Xpump_a_low_n pump_a_low pump_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; low t
 XCpump_a_low pump_a_low vss cap_cmim w=2u l=2u ; 6 fF, keeps the pump_a edges from kicking pump_a_low past the rails
 
 * Delay the track fall
-Xtrack_delay_r pump_a_gate track_delay vss rppd w=0.5u l=52u ; 27 kohm, sets the RC with Ctrack
+Xtrack_delay_r pump_a_gate track_delay vss rppd w=0.5u l=70u ; 36 kohm, sets the RC with Ctrack
 XCtrack track_delay vss cap_cmim w=4.7u l=4.7u ; 34 fF, sets the delay from pump_a rising to track falling, retune here
 
 * Request hold
