@@ -231,7 +231,7 @@ three more failures showed:
   is high, so the two never fight.
 - At the slow corner ``sampled`` rose 10.9 ns after the clock fell with the
   extracted core, past the 10 ns allowed. The sampled delay resistor was
-  shortened from 60 kohm to 42 kohm, which gives 9.0 ns. The gate is at
+  shortened from 60 kohm to 42 kohm, which gives 9.5 ns. The gate is at
   vss about 7 ns after the sampling instant at the slow corner, so
   ``sampled`` still comes after it.
 - With ``sampled`` that late, the droop bench read 2.05 mV and then
@@ -279,6 +279,27 @@ the clock generator grow past a phase.
   line below vss. Each such stack node has 6 fF, track has 11 fF, and
   the hold, hold_b and track drivers are stronger.
 
-The start-up stress then reads 61, 78 and 67 mV with the clock running
-and 63, 65 and 67 mV with it held low, at typical, slow and fast, on
+The start-up stress then reads 60, 57 and 67 mV with the clock running
+and 61, 53 and 67 mV with it held low, at typical, slow and fast, on
 the extracted core.
+
+Crossings of the ranges
+-----------------------
+
+At slow transistors, 1.08 V and 125 C, N3b reached VDD + 119 mV at the
+start of hold with the input at VDD. The rppd resistor of the
+pump_a-to-track delay falls with temperature while N4 weakens, so N4
+had less time to pull the gate down before N3 fired. The delay resistor
+went back from 27 kohm to 36 kohm, which gave VDD + 87 mV there and
+moves the opening of N0 at the slow corner from 5.0 ns to 5.5 ns.
+
+At slow transistors with best-case passives the plate switch's midpoint
+was kicked to VDD + 100 mV at the start of track, because the smaller
+midpoint capacitor took the kick of both gate edges before the lower
+device conducted. The midpoint capacitor grew from 20 fF to 30 fF,
+which gave VDD + 86 mV there.
+
+The level shifter's block bench drove the pump from ideal phases in the
+order of the first clock generator. Once the clock generator drove
+pump_b from the clock, the block bench no longer showed what the pump
+sees, and it was replaced by the whole-circuit start-up benches.

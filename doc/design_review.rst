@@ -157,7 +157,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
        the clock rises. The stress bench runs a conversion that takes
        the MSB to vss and back.
      - stress, conversion with the MSB at vss
-     - met: whole circuit within VDD + 81, 87 and 79 mV at typical,
+     - met: whole circuit within VDD + 83, 81 and 79 mV at typical,
        slow and fast (extracted core)
    * - R4
      - Hold start overstressed N1 and N2. At the fast corner with the
@@ -196,8 +196,8 @@ A row whose result is still open is also listed in ``signoff/pending``.
        last, so it takes the upper device's channel charge off the
        midpoint. The stress bench prints when N0 opens.
      - stress, plate minimum and open_ns, every corner
-     - met: whole circuit within VDD + 81, 87 and 79 mV; N0 opens 3.2,
-       5.0 and 2.6 ns after the sampling instant at typical, slow and
+     - met: whole circuit within VDD + 83, 81 and 79 mV; N0 opens 3.5,
+       5.5 and 2.8 ns after the sampling instant at typical, slow and
        fast (extracted core)
    * - R7
      - The clock generator's long-channel delay nodes were kicked past
@@ -208,7 +208,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
        A 25 fF capacitor holds ``sampled`` against the kick of the SAR
        logic that reads it, and kick_drive is held low in track.
      - clock_generator block bench and stress, every corner
-     - met: whole circuit within VDD + 87 mV; ``sampled`` 9.0 ns after
+     - met: whole circuit within VDD + 83 mV; ``sampled`` 9.5 ns after
        the clock fell at slow (extracted core)
    * - R8
      - The device voltages on the supply ramp were not measured, and the
@@ -222,7 +222,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
        C1 in the first track after a held ramp, and a timer keeps the
        plates grounded after a track too short to bootstrap.
      - startup and startup_held, every corner
-     - met: 61, 78 and 67 mV running, 63, 65 and 67 mV held, at
+     - met: 60, 57 and 67 mV running, 61, 53 and 67 mV held, at
        typical, slow and fast (extracted core)
    * - R9
      - The droop bench stepped its input 6 ns after the clock fell,
@@ -232,8 +232,8 @@ A row whose result is still open is also listed in ``signoff/pending``.
        no figure unless ``sampled`` rose before it. The held voltage is
        read from 20 ns to 120 ns into a 130 ns hold.
      - droop, every corner
-     - ``sampled`` 5.6, 9.0 and 4.0 ns after the clock fell at
-       typical, slow and fast; droop 0.0005, 0.0018 and 0.026 mV
+     - ``sampled`` 5.9, 9.5 and 4.3 ns after the clock fell at
+       typical, slow and fast; droop 0.0005, 0.0033 and 0.026 mV
        (extracted core)
    * - 15
      - N4 pulled boot_top down while N1 held boot_bottom at the input
@@ -249,7 +249,7 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - serious
      - P2 stays weak, so the hold state has no static path.
      - stress and power, input at 0 V
-     - power 14.6 uW at typical (extracted core)
+     - power 14.9 uW at typical (extracted core)
    * - 17
      - Widening the plate switch costs drive power and puts its own
        charge on the plate.
@@ -269,12 +269,12 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - The plate follows the input until N0 opens, so N0 should open
        within about 3 ns of the sampling instant.
      - serious
-     - open_ns is printed by the stress bench. It is 5.0 ns at slow,
+     - open_ns is printed by the stress bench. It is 5.5 ns at slow,
        where N4's pull of the gate before N3 fires takes longest, and
        the whole circuit stays within the device-voltage row there.
      - stress, open_ns and plate minimum, every corner
-     - not met at slow: 3.2, 5.0 and 2.6 ns at typical, slow and fast
-       (extracted core)
+     - not met at typical and slow: 3.5, 5.5 and 2.8 ns at typical,
+       slow and fast (extracted core)
    * - 20
      - The droop bench stepped its input whatever ``sampled`` did.
      - minor

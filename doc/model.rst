@@ -158,10 +158,17 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 5.066
 
 The pedestal bench has no mismatch at the nominal corners, so its figure
-is a few nanovolts there. At the slow corner ``sampled`` rises 10.92 ns
-after the sampling instant, and the droop bench starts reading its hold
-only 4 ns after that, so its figure there includes the DAC reset still
-settling rather than leakage.
+is a few nanovolts there. This table, the agreement table below and the
+long records come from runs on the circuit before the last changes to the
+clock generator (the start-up timer, the hold-start retiming and a shorter
+``sampled`` delay) and before the droop bench waited 20 ns into the hold
+to read. In those runs ``sampled`` rose 10.92 ns after the clock fell at
+the slow corner and the slow droop included the DAC reset still settling.
+On the final circuit ``sampled`` rises 9.48 ns after the clock falls at
+the slow corner, and the ``model`` bench gives 99.06 dB against the
+transistors' 101.95 dB at typical, a difference of 2.89 dB
+(``signoff sim signoff/amethyst.toml model --corner tt``). The long
+records were not repeated.
 
 Running the model
 -----------------

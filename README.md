@@ -5,7 +5,7 @@ amethyst-sampler is a differential bootstrapped track-and-hold for a 10 MS/s SAR
 ```
                  +------------------------------+
  clock --------->| clock_generator              |-- track, hold, hold_b, kick_drive --+
-                 | (NAND non-overlap)           |-- early_b ----------------------+   |
+                 | (capacitor-timed phases)     |-- early_b ----------------------+   |
                  |                              |-- sampled -------------------------------> sampled
                  +------------------------------+-- pump_a, pump_b --+          |   |
                                                                      v          |   |
@@ -24,30 +24,41 @@ amethyst-sampler is a differential bootstrapped track-and-hold for a 10 MS/s SAR
 
 The main switch of each side is split into one segment per bit of an 8-bit binary DAC with a dummy unit, so that the SAR can drive every bottom plate on its own once the sample is held. All segments share one bootstrapped gate.
 
+## Layout
+
+![Drawn sampler core](doc/sampler_core_layout.png)
+
+The drawn core holds both bootstrap drivers with their main-switch segments, side N mirrored below side P about the differential axis. It measures 37.25 um by 92.58 um (3449 um2). You can draw it with `make layout` and redraw the picture with `make layout-picture`. DRC reports no error and LVS matches (`signoff run signoff/sampler_core.toml`).
+
 ## Results
 
-Schematic simulations use the kit's models, junction areas and estimated wire loads. Rows still open are listed in `signoff/pending` with their reasons.
+Every bench simulates the drawn core extracted, with the clock generator, the level shifter and the plate switches as schematics with estimated wire loads. The figures below come from `signoff sim signoff/amethyst.toml BENCH --corner tt,slow,fast`, run on the committed circuit, and the model row from the `model` bench of the same configuration. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 125 C, best-case passives).
 
-All figures below come from `signoff run signoff/amethyst.toml` on the schematic, except the typical SFDR of `make`.
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| SFDR, 1.6 Vppd at 4.84 MHz | at least 64 dB (70 dB stretch) | 101.95 dB | 91.49 dB | 97.34 dB | extracted |
+| Track resistance | at most 300 ohm, slow | 189.2 ohm | 285.7 ohm | 172.6 ohm | extracted |
+| Resistance max/min over the signal range | at most 1.6, slow | 1.319 | 1.466 | 1.144 | extracted |
+| Differential pedestal, mean of 30 mismatch samples | within 1 mV, typical | 0.013 mV | | | extracted, inputs at mid-supply |
+| Differential pedestal, sigma | at most 1.5 mV, typical | 0.093 mV | | | extracted |
+| Differential droop over 100 ns | at most 2 mV | 0.0005 mV | 0.0033 mV | 0.026 mV | extracted |
+| Device voltage less VDD | at most 100 mV | 82.5 mV | 81.1 mV | 79.2 mV | extracted |
+| The same from time zero of a 10 us ramp, clock running | at most 100 mV | 59.8 mV | 57.1 mV | 66.6 mV | extracted |
+| The same, clock held low through the ramp | at most 100 mV | 60.6 mV | 53.2 mV | 66.6 mV | extracted |
+| Late track phases on the ramp, clock running / held | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
+| Supply power | at most 25 uW, typical | 14.9 uW | 12.1 uW | 20.8 uW | extracted |
+| Model SFDR less transistor SFDR | at most 3 dB, typical | 2.89 dB (model 99.06 dB) | | | model against the extracted core |
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| SFDR, 1.6 Vppd at 4.84 MHz | at least 64 dB | 104.6 dB | typical | schematic |
-| SFDR at every corner | at least 64 dB (70 dB stretch) | 104.6, 94.6, 93.0 dB | typical, slow, fast | schematic (the extracted core is not drawn yet) |
-| Track resistance | at most 300 ohm | 255.7 ohm | slow | schematic |
-| Resistance max/min over the signal range | at most 1.6 | 1.40 | slow | schematic |
-| Differential pedestal, mean of 30 mismatch samples | within 1 mV | 0.015 mV | typical | schematic, inputs at mid-supply |
-| Differential pedestal, sigma | at most 1.5 mV | 0.156 mV | typical | schematic |
-| Differential droop over 100 ns | at most 2 mV | 0.029 mV | fast | schematic |
-| Device voltage less VDD | at most 100 mV | 543, 448, 631 mV (open) | typical, slow, fast | schematic |
-| Late track phases on a 10 us ramp | 0 | 0, 0, 0 | typical, slow, fast | schematic |
-| Late track phases, clock held low through the ramp | 0 | 0, 0, 0 | typical, slow, fast | schematic |
-| Supply power | at most 25 uW | 6.59 uW | typical | schematic |
-| Model SFDR less transistor SFDR | at most 3 dB | 2.46 dB (model 99.07 dB, transistors 101.53 dB) | typical | model, against the extracted core |
+Other figures of the same runs:
 
-The device-voltage row is open: the clock generator's long-L delay nodes are kicked past the rails, and the core alone reaches 158 mV over VDD at the fast corner. The SFDR deck takes 588 CPU seconds at typical (`/usr/bin/time make`), or 8.9 s per clock period over its 66 periods. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit), its SFDR moved from 104.22 dB to 104.20 dB. The pedestal is measured with both inputs held at mid-supply.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| N0 open after the sampling instant (stress bench) | 3.53 ns | 5.47 ns | 2.84 ns |
+| `sampled` after the clock falls (droop bench) | 5.90 ns | 9.48 ns | 4.30 ns |
 
-The drawn and extracted core and the planted faults are not built yet, so apart from the model row no figure here comes from a model or an extracted layout.
+N0 opens within the plan's 3 ns only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took CPU_PER_PERIOD s of wall time per clock period at typical, beside other runs on the same machine. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples, and each block's bench at the crossings of the ranges, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Rows still open are listed in `signoff/pending` with their reasons.
+
+Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
 ## Use
 
@@ -61,6 +72,8 @@ You need ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Pytho
 | `make layout-rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on the drawn core |
 | `make layout-picture` | writes the picture of the drawn core, `doc/sampler_core_layout.png` |
 | `make tolerance` | reruns the SFDR deck at ten times tighter reltol and chgtol (not part of CI) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (not part of CI, see `doc/crossings.rst`) |
+| `make sfdr-mismatch` | runs the SFDR deck over ten fixed-seed mismatch samples at typical (not part of CI) |
 | `make model-parameters` | runs the model's parameter benches at typical, slow and fast |
 | `make model-frequency` | model SFDR against input frequency at every corner, written to `doc/model_frequency.csv` and `doc/model_frequency.png` (not part of CI) |
 | `make model-amplitude` | model SFDR against input level at every corner, written to `doc/model_amplitude.csv` and `doc/model_amplitude.png` (not part of CI) |
@@ -69,7 +82,7 @@ You need ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Pytho
 
 | Port | Direction | Description |
 |---|---|---|
-| clock | input | high for track, 10 MHz at 50 %, rail to rail from a CMOS driver |
+| clock | input | high for track, 10 MHz at 50 %, rail to rail from a CMOS driver. A track phase shorter than about 32 ns at the slow corner counts as a start-up phase: the plates stay grounded and `sampled` stays low through the hold that follows |
 | in_p, in_n | input | analog inputs, each from 0 V to VDD, 1.6 Vppd around VDD/2 nominal |
 | dac_p7 to dac_p0, dac_pd | output | side P main-switch outputs, one for each DAC bit's bottom plate (bit 7 is the MSB of 128 units, dac_pd the dummy unit) |
 | dac_n7 to dac_n0, dac_nd | output | side N outputs, as side P |
@@ -96,4 +109,5 @@ The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each
 | `scripts/` | the measurements that the decks hand their records to |
 | `tests/` | tests of those measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design notes and the plots |
+| `layout/` | the Magic script that draws the sampler core, and the script of its picture |
+| `doc/` | the design review, the design notes, the crossings and the model, and the plots |
