@@ -56,7 +56,7 @@ Other figures of the same runs:
 | N0 open after the sampling instant (stress bench) | 3.53 ns | 5.47 ns | 2.84 ns |
 | `sampled` after the clock falls (droop bench) | 5.90 ns | 9.48 ns | 4.30 ns |
 
-N0 opens within the plan's 3 ns only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took CPU_PER_PERIOD s of wall time per clock period at typical, beside other runs on the same machine. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples, and each block's bench at the crossings of the ranges, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Rows still open are listed in `signoff/pending` with their reasons.
+N0 opens within the plan's 3 ns only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core takes 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine). CI (`.ci/run` on a clean clone of commit becbfaf, with an empty HOME) took 1572 s, 26.2 minutes, on this machine beside other runs, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples, and each block's bench at the crossings of the ranges, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Rows still open are listed in `signoff/pending` with their reasons.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
