@@ -75,7 +75,7 @@ plate switch's midpoint at the start of track).
 
 The track resistance reaches 344.9 ohm at slow_hot. The specification
 sets that row at the slow corner, 1.08 V and -40 C, where it reads
-284.9 ohm, so this is no miss of the row. It is listed in
+285.7 ohm, so this is no miss of the row. It is listed in
 ``signoff/pending`` all the same, because a user who runs the switch hot
 at the slow process sees a 15 % higher resistance than the limit.
 
