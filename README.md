@@ -32,7 +32,7 @@ The drawn core holds both bootstrap drivers with their main-switch segments, sid
 
 ## Results
 
-Every bench simulates the drawn core extracted, with the clock generator, the level shifter and the plate switches as schematics with estimated wire loads. The figures below come from `signoff sim signoff/amethyst.toml BENCH --corner tt,slow,fast`, run on the committed circuit, and the model row from the `model` bench of the same configuration. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 125 C, best-case passives).
+Every bench simulates the drawn core extracted, with the clock generator, the level shifter and the plate switches as schematics with estimated wire loads. The top level keeps its estimated loads on the nets between the blocks, whose wiring is not drawn. The figures below come from `signoff sim signoff/amethyst.toml BENCH --corner tt,slow,fast`, run on the committed circuit, and the model row from the `model` bench of the same configuration. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 125 C, best-case passives).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
