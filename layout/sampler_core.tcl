@@ -763,6 +763,7 @@ proc build_core {} {
     foreach side {p n} mirror {1 -1} {
         set reach [dict get $side_extent $side reach]
         foreach net {gate boot_top boot_bottom kick middle} {
+            set labelled 0
             foreach channel {g h} {
                 set tracks [dict get $side_extent $side tracks_$channel]
                 if {![dict exists $tracks $net]} continue
@@ -775,8 +776,7 @@ proc build_core {} {
                 set labelled 1
                 break
             }
-            if {![info exists labelled]} {error "net $net of side $side has no track in channel G or H"}
-            unset labelled
+            if {!$labelled} {error "net $net of side $side has no track in channel G or H"}
         }
     }
 

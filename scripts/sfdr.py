@@ -12,20 +12,16 @@ HIGHEST_HARMONIC = 9
 FLOOR_DBC = -240
 
 
-def harmonic_on(spur_bin, tone_bin, samples):
-    for order in range(2, HIGHEST_HARMONIC + 1):
-        alias = order * tone_bin % samples
-        folded = alias > samples // 2
-        if folded:
-            alias = samples - alias
-        if alias == spur_bin:
-            return order, folded
-    return None, False
-
-
 def harmonic_bin(order, tone_bin, samples):
     alias = order * tone_bin % samples
     return samples - alias if alias > samples // 2 else alias
+
+
+def harmonic_on(spur_bin, tone_bin, samples):
+    for order in range(2, HIGHEST_HARMONIC + 1):
+        if harmonic_bin(order, tone_bin, samples) == spur_bin:
+            return order, order * tone_bin % samples > samples // 2
+    return None, False
 
 
 def harmonic_dbc(amplitude, order, tone_bin, samples):
