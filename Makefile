@@ -9,13 +9,15 @@ TIGHT_DIR := build/tolerance
 CROSS_DIR := build/crossings
 MISMATCH_DIR := build/mismatch
 MODEL_DIR := build/model_records
+NOISE_DIR := build/noise
+TIMING_DIR := build/timing
 CROSSINGS := slow_hot,fast_hot_low,fast_cold_high,slow_best_passives,fast_worst_passives
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/sampler_core.gds
 PYTHON_EXE ?= python3
 
 .PHONY: all sfdr test measure-tests layout-rules signoff tolerance crossings sfdr-mismatch layout layout-picture \
-	model-parameters model-frequency model-amplitude clean
+	model-parameters model-frequency model-amplitude resistance-curve noise timing clean
 
 all: sfdr
 
@@ -47,7 +49,8 @@ tolerance: layout
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	mkdir -p $(CROSS_DIR)
-	{ echo 'name = "amethyst_crossings"'; cat $(CONFIG) benches/crossings.toml; } > $(CROSS_DIR)/amethyst.toml
+	{ echo 'name = "amethyst_crossings"'; cat $(CONFIG) benches/crossings.toml benches/clock_generator.toml; } \
+	  > $(CROSS_DIR)/amethyst.toml
 	signoff sim $(CROSS_DIR)/amethyst.toml clock_generator startup_held resistance droop stress \
 	  --corner $(CROSSINGS) -j 6 --out $(CROSS_DIR)/out | tee $(CROSS_DIR)/crossings.log
 
@@ -85,6 +88,25 @@ model-frequency: model-parameters
 model-amplitude: model-parameters
 	python3 scripts/model_records.py amplitude --parameters $(MODEL_DIR)/out/spec/model_parameters \
 	  --build $(MODEL_DIR) --table doc/model_amplitude.csv --plot doc/model_amplitude.png
+
+# Track resistance against input at every corner, from the model-parameters run
+resistance-curve: model-parameters
+	python3 scripts/resistance_curve.py --parameters $(MODEL_DIR)/out/spec/model_parameters \
+	  --table doc/resistance.csv --plot doc/resistance.png
+
+# Phase timing of the clock generator's block bench at every corner, outside CI
+timing:
+	mkdir -p $(TIMING_DIR)
+	{ echo 'name = "amethyst_timing"'; cat $(CONFIG) benches/clock_generator.toml; } > $(TIMING_DIR)/amethyst.toml
+	signoff sim $(TIMING_DIR)/amethyst.toml clock_generator --corner tt,slow,fast -j 3 --out $(TIMING_DIR)/out \
+	  | tee $(TIMING_DIR)/timing.log
+
+# Sampled noise estimated from .noise of the track phase at every corner, outside CI
+noise: layout
+	mkdir -p $(NOISE_DIR)
+	{ echo 'name = "amethyst_noise"'; cat $(CONFIG) benches/noise.toml; } > $(NOISE_DIR)/amethyst.toml
+	signoff sim $(NOISE_DIR)/amethyst.toml noise --corner tt,slow,fast -j 3 --out $(NOISE_DIR)/out \
+	  | tee $(NOISE_DIR)/noise.log
 
 clean:
 	rm -rf build

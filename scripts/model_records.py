@@ -2,7 +2,6 @@
 # Long model records
 
 import argparse
-import csv
 import math
 import subprocess
 import sys
@@ -82,65 +81,42 @@ def records(kind, corner, parameters):
 
 
 def write_table(path, kind, rows):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# SFDR of the behavioural model against input {kind}, {SAMPLES} coherent samples at 10 MS/s,\n")
-        stream.write(f"# written by make model-{kind} (scripts/model_records.py) from the model fitted at each corner\n")
-        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerows(rows)
-    table.log(f"table written to {path}")
+    comments = [
+        f"SFDR of the behavioural model against input {kind}, {SAMPLES} coherent samples at 10 MS/s,",
+        f"written by make model-{kind} (scripts/model_records.py) from the model fitted at each corner",
+    ]
+    table.write_csv(path, comments, COLUMNS, rows)
 
 
 def read_rows(path):
-    with open(path, newline="") as stream:
-        lines = [line for line in stream if not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows or set(COLUMNS) - set(rows[0]):
-        raise table.MeasureError(f"{path}: no rows or missing columns")
-    return rows
+    return table.read_csv(path, COLUMNS)
 
 
 def plot(path, kind, rows):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5.6, 3.6), dpi=100)
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        chosen = [row for row in rows if row["corner"] == corner]
+    def point(row):
         if kind == "frequency":
-            x = [float(row["frequency_hz"]) / 1e6 for row in chosen]
+            return float(row["frequency_hz"]) / 1e6, float(row["sfdr_db"])
+        return 20 * math.log10(float(row["swing_vppd"]) / FULL_SCALE_VPPD), float(row["sfdr_db"])
+
+    def decorate(axes):
+        if kind == "frequency":
+            axes.set_xscale("log")
+            axes.set_xticks([0.1, 0.2, 0.5, 1, 2, 5])
+            axes.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5"])
+            axes.set_xlabel("input frequency (MHz)")
+            axes.set_title(f"Model SFDR, {FULL_SCALE_VPPD:g} Vppd, {SAMPLES} samples")
         else:
-            x = [20 * math.log10(float(row["swing_vppd"]) / FULL_SCALE_VPPD) for row in chosen]
-        axes.plot(x, [float(row["sfdr_db"]) for row in chosen], marker="o", markersize=3, label=corner)
-    if kind == "frequency":
-        axes.set_xscale("log")
-        axes.set_xticks([0.1, 0.2, 0.5, 1, 2, 5])
-        axes.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5"])
-        axes.set_xlabel("input frequency (MHz)")
-        axes.set_title(f"Model SFDR, {FULL_SCALE_VPPD:g} Vppd, {SAMPLES} samples")
-    else:
-        axes.set_xlabel(f"input level (dB of {FULL_SCALE_VPPD:g} Vppd)")
-        axes.set_title(f"Model SFDR at {AMPLITUDE_BIN * SAMPLE_RATE / SAMPLES / 1e6:.3f} MHz, {SAMPLES} samples")
-    axes.set_ylabel("SFDR (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
-    table.log(f"plot written to {path}")
+            axes.set_xlabel(f"input level (dB of {FULL_SCALE_VPPD:g} Vppd)")
+            axes.set_title(f"Model SFDR at {AMPLITUDE_BIN * SAMPLE_RATE / SAMPLES / 1e6:.3f} MHz, {SAMPLES} samples")
+        axes.set_ylabel("SFDR (dB)")
+
+    table.corner_plot(path, rows, point, decorate)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="SFDR of the behavioural model over long records")
+    parser = table.curve_command("SFDR of the behavioural model over long records")
     parser.add_argument("kind", choices=["frequency", "amplitude"])
-    parser.add_argument("--parameters", type=Path, help="folder with one parameter folder per corner")
-    parser.add_argument("--corners", default="tt,slow,fast")
     parser.add_argument("--build", type=Path, default=Path("build/model_records"))
-    parser.add_argument("--table", type=Path, required=True, help="CSV to write")
-    parser.add_argument("--plot", type=Path, help="PNG to draw from the table")
-    parser.add_argument("--plot-only", action="store_true", help="draw the PNG from an existing table")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args()
 

@@ -10,8 +10,7 @@ RANGE_TOLERANCE = 1e-9
 MIN_RANGE_ROWS = 3
 
 
-def measure(folder, arguments):
-    path = folder / "resistance.txt"
+def read_sweep(path):
     columns = table.read_table(path, ["vdd", "vin_p", "vdac_p", "vin_n", "vdac_n", "current"])
     current = columns["current"]
     if numpy.any(current == 0):
@@ -20,14 +19,20 @@ def measure(folder, arguments):
 
     # Resistance per side and row
     resistance = {}
-    ratios = []
     for side in "pn":
-        vin = columns[f"vin_{side}"]
-        ohms = (vin - columns[f"vdac_{side}"]) / current
+        ohms = (columns[f"vin_{side}"] - columns[f"vdac_{side}"]) / current
         if numpy.any(ohms <= 0):
             row = int(numpy.argmax(ohms <= 0)) + 1
             raise table.MeasureError(f"side {side}, row {row}: R = {ohms[row - 1]:.4g} ohm, current of the wrong sign")
         resistance[side] = ohms
+    return columns, resistance
+
+
+def measure(folder, arguments):
+    columns, resistance = read_sweep(folder / "resistance.txt")
+    ratios = []
+    for side, ohms in resistance.items():
+        vin = columns[f"vin_{side}"]
 
         # Ratio over the signal range
         inside = numpy.abs(vin - columns["vdd"] / 2) <= SIGNAL_HALF_RANGE + RANGE_TOLERANCE

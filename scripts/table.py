@@ -1,6 +1,7 @@
 # Data table reader
 
 import argparse
+import csv
 import math
 import os
 import sys
@@ -100,3 +101,56 @@ def figure_line(name, value, digits):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     return f"{name} = {value:.{digits}f}"
+
+
+def write_csv(path, comments, columns, rows):
+    with open(path, "w", newline="") as stream:
+        for comment in comments:
+            stream.write(f"# {comment}\n")
+        writer = csv.DictWriter(stream, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
+    log(f"table written to {path}")
+
+
+def read_csv(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or set(columns) - set(rows[0]):
+        raise MeasureError(f"{path}: no rows or missing columns")
+    return rows
+
+
+def curve_command(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--parameters", type=Path, help="folder with one parameter folder per corner")
+    parser.add_argument("--corners", default="tt,slow,fast")
+    parser.add_argument("--table", type=Path, required=True, help="CSV to write")
+    parser.add_argument("--plot", type=Path, help="PNG to draw from the table")
+    parser.add_argument("--plot-only", action="store_true", help="draw the PNG from an existing table")
+    return parser
+
+
+def corner_plot(path, rows, point, decorate, label=lambda corner, chosen: corner):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    # One curve per corner, in the table's order
+    figure, axes = pyplot.subplots(figsize=(5.6, 3.6), dpi=100)
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        chosen = [row for row in rows if row["corner"] == corner]
+        x, y = zip(*(point(row) for row in chosen))
+        axes.plot(x, y, marker="o", markersize=3, label=label(corner, chosen))
+    decorate(axes)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    log(f"plot written to {path}")
