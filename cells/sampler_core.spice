@@ -5,23 +5,25 @@
 + track hold hold_b kick_drive boost vdd vss
 
 * Main switch, one segment per DAC bit
-* Segment width follows the bit's share of the 1 pF array down to the
-* minimum width, so every bit settles at least as fast as the MSB.
-xn0_7 in gate dac7 vss sg13_lv_nmos w=3u l=0.13u ng=6      ; 128 of 256 units, 260 ohm side total when slow
-xn0_6 in gate dac6 vss sg13_lv_nmos w=1.5u l=0.13u ng=3    ; 64 units
-xn0_5 in gate dac5 vss sg13_lv_nmos w=0.75u l=0.13u        ; 32 units
-xn0_4 in gate dac4 vss sg13_lv_nmos w=0.4u l=0.13u         ; 16 units
-xn0_3 in gate dac3 vss sg13_lv_nmos w=0.2u l=0.13u         ; 8 units
-xn0_2 in gate dac2 vss sg13_lv_nmos w=0.15u l=0.13u        ; 4 units, minimum width
-xn0_1 in gate dac1 vss sg13_lv_nmos w=0.15u l=0.13u        ; minimum width
-xn0_0 in gate dac0 vss sg13_lv_nmos w=0.15u l=0.13u        ; minimum width
-xn0_d in gate dacd vss sg13_lv_nmos w=0.15u l=0.13u        ; dummy unit, minimum width
+* Segment width follows the bit's share of the 1 pF array down to a floor
+* for the small bits, so every bit settles at least as fast as the MSB.
+* The segments are scaled together, so the harness's test currents still
+* divide in proportion to their widths.
+xn0_7 in gate dac7 vss sg13_lv_nmos w=3.6u l=0.13u ng=6    ; 128 of 256 units, 284 ohm side total when slow and hot
+xn0_6 in gate dac6 vss sg13_lv_nmos w=1.8u l=0.13u ng=3    ; 64 units, scaled with N0_7
+xn0_5 in gate dac5 vss sg13_lv_nmos w=0.9u l=0.13u         ; 32 units, scaled with N0_7
+xn0_4 in gate dac4 vss sg13_lv_nmos w=0.48u l=0.13u        ; 16 units, scaled with N0_7
+xn0_3 in gate dac3 vss sg13_lv_nmos w=0.24u l=0.13u        ; 8 units, scaled with N0_7
+xn0_2 in gate dac2 vss sg13_lv_nmos w=0.18u l=0.13u        ; 4 units, floor width scaled with N0_7
+xn0_1 in gate dac1 vss sg13_lv_nmos w=0.18u l=0.13u        ; floor width
+xn0_0 in gate dac0 vss sg13_lv_nmos w=0.18u l=0.13u        ; floor width
+xn0_d in gate dacd vss sg13_lv_nmos w=0.18u l=0.13u        ; dummy unit, floor width
 
 * DAC steadying capacitor
 * Between the sampling instant and sampled the DAC floats. The gate fall
 * after N0 is off couples through its overlap into that floating node and
 * pulls the plates below vss, and this load to vss shrinks the step.
-xsteady dac7 vss cap_cmim w=6.3u l=6.3u                    ; 60 fF, more than doubles the floating load
+xsteady dac7 vss cap_cmim w=8u l=8u                        ; 97 fF, grown with the N0 overlap so the plates stay above -50 mV
 
 * Bootstrap capacitor
 xcb boot_top boot_bottom cap_cmim w=20u l=20u              ; 0.6 pF, about 20 times the gate load
@@ -34,7 +36,7 @@ xcbottom boot_bottom vss cap_cmim w=6.3u l=6.3u           ; 60 fF
 xn1 in gate boot_bottom vss sg13_lv_nmos w=1u l=0.13u      ; carries Cb bottom plate to the input
 xn2 kick gate boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u  ; only charges the small kick node
 xn1b kick track boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u ; backs up a weak kick
-xp2 gate kick boot_top boot_top sg13_lv_pmos w=0.15u l=0.85u ; weak, the DAC swings back slowly enough at fast
+xp2 gate kick boot_top boot_top sg13_lv_pmos w=0.18u l=0.85u ; weak for a slow DAC swing at fast, sized with the N0 gate for the fall at hold start
 
 * Kick
 xc2 kick_drive kick cap_cmim w=3u l=3u                      ; 13 fF, kick lags boot_bottom little once N1b closes

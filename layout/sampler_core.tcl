@@ -2,19 +2,19 @@
 
 # Device sizes as in cells/sampler_core.spice: w and l in um, fingers
 set sizes {
-    n0_7    {nmos 3    0.13 6}
-    n0_6    {nmos 1.5  0.13 3}
-    n0_5    {nmos 0.75 0.13 1}
-    n0_4    {nmos 0.4  0.13 1}
-    n0_3    {nmos 0.2  0.13 1}
-    n0_2    {nmos 0.15 0.13 1}
-    n0_1    {nmos 0.15 0.13 1}
-    n0_0    {nmos 0.15 0.13 1}
-    n0_d    {nmos 0.15 0.13 1}
+    n0_7    {nmos 3.6  0.13 6}
+    n0_6    {nmos 1.8  0.13 3}
+    n0_5    {nmos 0.9  0.13 1}
+    n0_4    {nmos 0.48 0.13 1}
+    n0_3    {nmos 0.24 0.13 1}
+    n0_2    {nmos 0.18 0.13 1}
+    n0_1    {nmos 0.18 0.13 1}
+    n0_0    {nmos 0.18 0.13 1}
+    n0_d    {nmos 0.18 0.13 1}
     n1      {nmos 1    0.13 1}
     n2      {nmos 0.3  0.13 1}
     n1b     {nmos 0.3  0.13 1}
-    p2      {pmos 0.15 0.85 1}
+    p2      {pmos 0.18 0.85 1}
     p2b     {pmos 0.5  0.13 1}
     n3b     {nmos 1.5  0.13 1}
     n3      {nmos 0.2  0.35 1}
@@ -27,7 +27,7 @@ set sizes {
     c2      {cmim 3    3}
     cbottom {cmim 6.3  6.3}
     middle_cap {cmim 3 3}
-    steady  {cmim 6.3  6.3}
+    steady  {cmim 8    8}
 }
 
 # Terminals: drain, gate and source, or top and bottom plate
