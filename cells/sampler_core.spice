@@ -26,7 +26,7 @@ xn0_d in gate dacd vss sg13_lv_nmos w=0.18u l=0.13u        ; dummy unit, floor w
 xsteady dac7 vss cap_cmim w=8u l=8u                        ; 97 fF, grown with the N0 overlap so the plates stay above -50 mV
 
 * Bootstrap capacitor
-xcb boot_top boot_bottom cap_cmim w=20u l=20u              ; 0.6 pF, about 20 times the gate load
+xcb boot_top boot_bottom cap_cmim w=20u l=20u              ; 0.6 pF, more than 15 times the gate load
 * Cb hands charge to the gate at the start of track before N1 ties its
 * bottom plate to the input, and the boost fall kicks it at the end of hold.
 * This load keeps the bottom plate within 60 mV of vss through both.

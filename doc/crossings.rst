@@ -84,12 +84,9 @@ SFDR over mismatch
 
 You can repeat this run with ``make sfdr-mismatch``. It runs the SFDR
 deck (1.6 Vppd at 4.84375 MHz, 64 coherent samples) at typical for the
-nominal circuit and ten fixed-seed mismatch samples. It was run on the
-circuit before the last changes to the clock generator (the start-up
-timer, the sampling-edge supply of early_b and the hold-start retiming)
-and to the plate switch's midpoint capacitor, and it was not repeated
-after them. The README gives the nominal SFDR of the final circuit. The
-harmonic levels were read from the same records with
+nominal circuit and ten fixed-seed mismatch samples, on the committed
+circuit with the drawn core extracted. The harmonic levels were read from
+the same records with
 ``python3 scripts/sfdr.py --dir build/mismatch/out/spec/sfdr/RUN``.
 
 .. list-table::
@@ -100,54 +97,54 @@ harmonic levels were read from the same records with
      - HD2 (dBc)
      - HD3 (dBc)
    * - nominal
-     - 101.73
-     - -162.6
-     - -101.7
+     - 101.95
+     - -174.7
+     - -102.0
    * - sample 1
-     - 101.58
-     - -107.1
-     - -101.6
+     - 101.77
+     - -104.0
+     - -101.8
    * - sample 2
-     - 102.24
-     - -128.4
-     - -102.2
-   * - sample 3
-     - 101.71
-     - -110.9
+     - 101.72
+     - -115.6
      - -101.7
+   * - sample 3
+     - 102.03
+     - -104.4
+     - -102.0
    * - sample 4
-     - 101.87
-     - -107.6
-     - -101.9
+     - 101.62
+     - -115.0
+     - -101.6
    * - sample 5
-     - 101.53
-     - -108.8
-     - -101.5
-   * - sample 6
      - 101.83
-     - -115.2
+     - -122.6
+     - -101.8
+   * - sample 6
+     - 101.85
+     - -113.1
      - -101.8
    * - sample 7
-     - 101.63
-     - -102.3
-     - -101.6
+     - 101.97
+     - -104.6
+     - -102.0
    * - sample 8
-     - 101.64
-     - -116.8
-     - -101.6
+     - 101.87
+     - -106.5
+     - -101.9
    * - sample 9
-     - 102.13
-     - -107.2
-     - -102.1
+     - 101.97
+     - -115.6
+     - -102.0
    * - sample 10
-     - 101.42
-     - -108.8
-     - -101.4
+     - 102.34
+     - -112.2
+     - -102.3
 
-Mismatch leaves the third harmonic where it is, 101.4 dB to 102.2 dB
-below the tone (sigma 0.26 dB), and it still sets the SFDR in every
-sample. The second harmonic, which cancels between the sides in the
-nominal circuit (-162.6 dBc), returns with mismatch to between
--128.4 dBc and -102.3 dBc. In the worst sample it comes within 0.7 dB
-of the third harmonic. The worst SFDR is 101.42 dB against the 64 dB
-limit.
+Mismatch leaves the third harmonic where it is, 101.6 dB to 102.3 dB
+below the tone (sigma 0.20 dB as the sign-off prints it), and it still
+sets the SFDR in every sample. The second harmonic, which cancels
+between the sides in the nominal circuit (-174.7 dBc), returns with
+mismatch to between -122.6 dBc and -104.0 dBc. In the worst sample it
+comes within 2.2 dB of the third harmonic. The worst SFDR is 101.62 dB
+against the 64 dB limit.

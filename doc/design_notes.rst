@@ -303,3 +303,18 @@ The level shifter's block bench drove the pump from ideal phases in the
 order of the first clock generator. Once the clock generator drove
 pump_b from the clock, the block bench no longer showed what the pump
 sees, and it was replaced by the whole-circuit start-up benches.
+
+Operating point of the noise bench
+----------------------------------
+
+The first ``.noise`` run of the track phase held the clock in track, but
+the bootstrap capacitors had lost their charge, because a DC solution
+keeps none, and the main gate sat only 0.34 V above the input. With the
+capacitors held and the clock pulse of the transient in the same deck,
+the circuit then went to hold. The operating point failed gmin and
+source stepping and fell back on a source ramp, which starts every
+source from its value at time zero, where the clock pulse sets hold. The
+bench now alters the whole clock pulse to the track level before the
+operating point, holds each bootstrap capacitor at the voltage that its
+own transient leaves late in track, and prints no figure unless the main
+gate drive then agrees with the transient's within 10 mV.

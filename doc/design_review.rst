@@ -8,6 +8,8 @@ severity, the fix, the bench or run that covers it and that run's result
 now. Results are from the schematic with estimated wire loads, run by
 ``signoff run signoff/amethyst.toml`` unless the row names another run.
 A row whose result is still open is also listed in ``signoff/pending``.
+Rows M1 to M6 come from one review of the behavioural model and the
+datasheet against the specification, held once both were written.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +283,64 @@ A row whose result is still open is also listed in ``signoff/pending``.
      - As R9.
      - droop, every corner
      - as R9
+   * - M1
+     - At the fast corner the model's SFDR at 4.84 MHz is 11.7 dB above
+       the transistors' (109.08 against 97.34 dB), so the datasheet's
+       fast curves are optimistic. The transistors' third harmonic there
+       has a part that the model leaves out.
+     - serious
+     - The datasheet prints the model beside the transistors at every
+       corner and tells you to read the fast curves as optimistic by
+       that much. The mechanism is not found (see the model's page).
+       The specification compares the two at typical only.
+     - model bench at slow and fast, outside CI
+     - @M1@
+   * - M2
+     - The model samples at the clock's falling edge, where the circuit
+       samples 0.17 to 0.34 ns later, and it has no start-up rule, so a
+       track phase shorter than about 32 ns still samples in the model.
+     - minor
+     - None in the model. A fixed aperture delay moves no spur of a
+       coherent record. The datasheet gives the delay and the start-up
+       rule, and the model's page lists both as left out.
+     - model testbench, sampled delay check
+     - documented
+   * - M3
+     - The model's pedestal is the nominal one (below 1 pV), so a
+       system simulation with the model sees none of the untrimmed
+       pedestal of a real part (sigma 0.093 mV at typical).
+     - minor
+     - None in the model. The datasheet gives the mismatch spread, and
+       the model's page lists the pedestal's mismatch as left out.
+     - pedestal row over 30 mismatch samples
+     - documented
+   * - M4
+     - The settling time constant in the datasheet is computed from the
+       fitted parameters, not read from a transistor step.
+     - minor
+     - The table labels it as a model fit. The model's testbench checks
+       that a step settles with exactly that time constant, and the
+       model agrees with the transistors' SFDR within 2.9 dB at typical.
+     - model testbench step check; model_agreement row
+     - documented
+   * - M5
+     - ngspice's operating point cannot hold the bootstrap capacitors'
+       charge, so a plain ``.noise`` of the track phase runs with the
+       main switch nearly off.
+     - serious
+     - The noise bench holds each bootstrap capacitor at the voltage
+       that its own transient leaves late in track and prints no figure
+       unless the main gate drive then agrees with the transient's
+       within 10 mV.
+     - ``make noise``, every corner
+     - gate drive within 0.012 mV of the transient; 93.5, 78.8 and
+       113.3 uV rms at typical, slow and fast (extracted core)
+   * - M6
+     - At ss, 1.08 V and 125 C the track resistance reaches 344.9 ohm,
+       above the 300 ohm that the specification sets at -40 C, and a
+       datasheet giving only the three corners would hide it.
+     - minor
+     - The datasheet states the figure under its ranges, and it stays
+       listed in ``signoff/pending``.
+     - ``make crossings``, slow_hot
+     - @M6@

@@ -128,19 +128,19 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 18.0
    * - R at mid-supply, side P / N (ohm)
      - resistance
-     - 152.7 / 153.1
-     - 212.3 / 213.4
+     - 152.7 / 153.0
+     - 212.2 / 213.3
      - 148.9 / 149.2
    * - slope of R, side P / N (ohm/V)
      - resistance
      - 55.1 / 55.3
-     - 117.8 / 118.5
+     - 117.7 / 118.6
      - 33.1 / 33.2
    * - curvature of R, side P / N (ohm/V\ :sup:`2`)
      - resistance
-     - 8.01 / 8.59
-     - 27.2 / 28.7
-     - 2.86 / 3.18
+     - 8.17 / 8.47
+     - 27.2 / 29.1
+     - 2.92 / 3.07
    * - pedestal (mV)
      - pedestal
      - 0.0000
@@ -148,27 +148,17 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 0.0000
    * - droop (ppm of the held differential per ns)
      - droop
-     - 0.256
-     - -26.5
-     - 0.382
+     - 0.0064
+     - -0.0425
+     - 0.340
    * - ``sampled`` delay (ns)
      - droop
-     - 6.884
-     - 10.920
-     - 5.066
+     - 5.902
+     - 9.481
+     - 4.300
 
 The pedestal bench has no mismatch at the nominal corners, so its figure
-is a few nanovolts there. This table, the agreement table below and the
-long records come from runs on the circuit before the last changes to the
-clock generator (the start-up timer, the hold-start retiming and a shorter
-``sampled`` delay) and before the droop bench waited 20 ns into the hold
-to read. In those runs ``sampled`` rose 10.92 ns after the clock fell at
-the slow corner and the slow droop included the DAC reset still settling.
-On the final circuit ``sampled`` rises 9.48 ns after the clock falls at
-the slow corner, and the ``model`` bench gives 99.06 dB against the
-transistors' 101.95 dB at typical, a difference of 2.89 dB
-(``signoff sim signoff/amethyst.toml model --corner tt``). The long
-records were not repeated.
+is a fraction of a nanovolt there.
 
 Running the model
 -----------------
@@ -286,25 +276,25 @@ Every figure in this section comes from the model.
      - slow
      - fast
    * - 0.100 MHz
-     - 132.75
-     - 121.24
-     - 142.71
+     - 132.73
+     - 121.22
+     - 142.77
    * - 0.999 MHz
-     - 112.77
-     - 101.27
-     - 122.73
+     - 112.76
+     - 101.24
+     - 122.79
    * - 4.001 MHz
-     - 100.72
-     - 89.22
-     - 110.68
+     - 100.70
+     - 89.20
+     - 110.73
    * - 4.841 MHz
-     - 99.07
-     - 87.57
-     - 109.03
+     - 99.05
+     - 87.55
+     - 109.08
    * - 4.900 MHz
-     - 98.96
-     - 87.47
-     - 108.92
+     - 98.95
+     - 87.44
+     - 108.98
 
 .. list-table:: Model SFDR (dB) at 4.841 MHz
    :header-rows: 1
@@ -314,25 +304,25 @@ Every figure in this section comes from the model.
      - slow
      - fast
    * - 16 mVppd (-40 dB)
-     - 163.81
-     - 151.17
-     - 171.57
+     - 166.19
+     - 149.85
+     - 175.00
    * - 0.16 Vppd (-20 dB)
-     - 138.95
-     - 127.60
-     - 148.61
+     - 138.93
+     - 127.55
+     - 148.68
    * - 1.6 Vppd (0 dB)
-     - 99.07
-     - 87.57
-     - 109.03
+     - 99.05
+     - 87.55
+     - 109.08
    * - 2.16 Vppd
-     - 93.95
+     - 93.94
      - 82.33
-     - 104.17
+     - 104.22
    * - rail to rail (2 VDD)
-     - 92.17
+     - 92.16
      - 82.33
-     - 101.10
+     - 101.13
 
 The third harmonic falls by 20 dB a decade of frequency, as a lag in
 track does, and by 40 dB a decade of level. Below -20 dB the largest spur
@@ -342,9 +332,13 @@ fitted resistance leaves.
 What the model leaves out
 -------------------------
 
-The model has no noise, no mismatch, no feedthrough of the input in hold
-and no signal-dependent charge injection. It leaves out the nonlinear
-junction capacitance on the top plate in hold, which is 6.8 fF at 0 V and
-5.4 fF at 1.2 V at typical, and the estimated wire loads of the top level.
-It lumps the nine main-switch segments into one switch, which changes the
+The model has no noise, no mismatch (so its pedestal is the nominal one,
+below 1 pV), no feedthrough of the input in hold and no signal-dependent
+charge injection. It samples at the clock's falling edge, where the
+circuit samples 0.17 to 0.34 ns later as the plate switches open, and it
+samples after any track phase, where the circuit keeps the plates
+grounded after a track shorter than about 32 ns at the slow corner. It
+leaves out the nonlinear junction capacitance on the top plate in hold,
+which is 6.8 fF at 0 V and 5.4 fF at 1.2 V at typical, and the estimated
+wire loads of the top level. It lumps the nine main-switch segments into one switch, which changes the
 third harmonic by about 1 % because each segment is sized with its bit.

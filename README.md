@@ -24,6 +24,8 @@ amethyst-sampler is a differential bootstrapped track-and-hold for a 10 MS/s SAR
 
 The main switch of each side is split into one segment per bit of an 8-bit binary DAC with a dummy unit, so that the SAR can drive every bottom plate on its own once the sample is held. All segments share one bootstrapped gate.
 
+If you integrate the IP, read the datasheet, `doc/datasheet.rst`. It gives the operating conditions, the ports and their timing, the rules that your DAC must keep, and the performance at each corner, including SFDR against input frequency and amplitude from the behavioural model.
+
 ## Layout
 
 ![Drawn sampler core](doc/sampler_core_layout.png)
@@ -56,7 +58,7 @@ Other figures of the same runs:
 | N0 open after the sampling instant (stress bench) | 3.53 ns | 5.47 ns | 2.84 ns |
 | `sampled` after the clock falls (droop bench) | 5.90 ns | 9.48 ns | 4.30 ns |
 
-N0 opens within the plan's 3 ns only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core takes 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine). CI (`.ci/run` on a clean clone of commit becbfaf, with an empty HOME) took 1572 s, 26.2 minutes, on this machine beside other runs, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples, and each block's bench at the crossings of the ranges, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Rows still open are listed in `signoff/pending` with their reasons.
+N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core takes 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine). CI (`.ci/run` on a clean clone of commit becbfaf, with an empty HOME) took 1572 s, 26.2 minutes, on this machine beside other runs, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (101.62 dB to 102.34 dB) and each block's bench at the crossings of the ranges are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Rows still open are listed in `signoff/pending` with their reasons.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
@@ -77,6 +79,9 @@ You need ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Pytho
 | `make model-parameters` | runs the model's parameter benches at typical, slow and fast |
 | `make model-frequency` | model SFDR against input frequency at every corner, written to `doc/model_frequency.csv` and `doc/model_frequency.png` (not part of CI) |
 | `make model-amplitude` | model SFDR against input level at every corner, written to `doc/model_amplitude.csv` and `doc/model_amplitude.png` (not part of CI) |
+| `make resistance-curve` | track resistance against input at every corner, written to `doc/resistance.csv` and `doc/resistance.png` (not part of CI) |
+| `make noise` | estimates the sampled noise from `.noise` of the track phase at every corner (not part of CI) |
+| `make timing` | runs the clock generator's block bench at every corner for the phase timing (not part of CI) |
 
 ## Ports
 
@@ -110,4 +115,4 @@ The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each
 | `tests/` | tests of those measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the Magic script that draws the sampler core, and the script of its picture |
-| `doc/` | the design review, the design notes, the crossings and the model, and the plots |
+| `doc/` | the datasheet, the design review, the design notes, the crossings and the model, and the plots |
