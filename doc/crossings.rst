@@ -32,39 +32,39 @@ ramp.
      - Device voltage less VDD (mV), N0 open (ns)
    * - slow_hot
      - ss, 1.08 V, 125 C, worst case
-     - 43.3, 8.34
-     - 49.2
-     - 344.9, 1.436
-     - 0.0000
-     - 87.3, 5.56
+     - 43.2, 8.34
+     - 44.7
+     - 284.4, 1.436
+     - 0.0173
+     - 83.2, 5.62
    * - fast_hot_low
      - ff, 1.08 V, 125 C, best case
-     - 49.4, 4.80
-     - 53.3
-     - 239.4, 1.275
-     - 0.3136
-     - 73.4, 3.32
+     - 49.5, 4.80
+     - 51.4
+     - 199.0, 1.275
+     - 0.3155
+     - 71.3, 3.37
    * - fast_cold_high
      - ff, 1.32 V, -40 C, best case
-     - 61.4, 3.87
-     - 71.9
-     - 138.7, 1.196
-     - 0.0011
-     - 85.4, 2.43
+     - 61.6, 3.87
+     - 68.9
+     - 115.5, 1.195
+     - 0.0012
+     - 81.7, 2.46
    * - slow_best_passives
      - ss, 1.08 V, -40 C, best case
-     - 56.5, 7.27
-     - 59.7
-     - 296.2, 1.484
-     - 0.0001
-     - 85.9, 4.69
+     - 56.9, 7.27
+     - 56.5
+     - 245.2, 1.487
+     - 0.0000
+     - 82.0, 4.74
    * - fast_worst_passives
      - ff, 1.32 V, 125 C, worst case
      - 58.8, 5.20
-     - 58.8
-     - 170.1, 1.140
-     - 0.0210
-     - 80.5, 3.40
+     - 56.8
+     - 140.9, 1.139
+     - 0.0212
+     - 83.6, 3.44
 
 Every block works at every crossing: no late track phase on the ramp,
 ``sampled`` within 10 ns, and every device within VDD + 100 mV. Two
@@ -73,11 +73,11 @@ design notes, "Crossings of the ranges"): slow_hot at VDD + 119 mV (N3b
 at the start of hold) and slow_best_passives at VDD + 100.2 mV (the
 plate switch's midpoint at the start of track).
 
-The track resistance reaches 344.9 ohm at slow_hot. The specification
-sets that row at the slow corner, 1.08 V and -40 C, where it reads
-285.7 ohm, so this is no miss of the row. It is listed in
-``signoff/pending`` all the same, because a user who runs the switch hot
-at the slow process sees a 15 % higher resistance than the limit.
+The track resistance first reached 344.9 ohm at slow_hot, against the
+300 ohm that the specification sets at the slow corner and -40 C. Every
+main-switch segment was then made 1.2 times as wide (see the design
+notes, "Track resistance of the slow process when hot"), and it now
+reads 284.4 ohm there. The table above is the run after that change.
 
 SFDR over mismatch
 ------------------
@@ -97,54 +97,54 @@ the same records with
      - HD2 (dBc)
      - HD3 (dBc)
    * - nominal
-     - 101.95
-     - -174.7
-     - -102.0
+     - 102.91
+     - -162.6
+     - -102.9
    * - sample 1
-     - 101.77
-     - -104.0
-     - -101.8
+     - 103.24
+     - -105.0
+     - -103.2
    * - sample 2
-     - 101.72
-     - -115.6
-     - -101.7
+     - 102.95
+     - -106.8
+     - -103.0
    * - sample 3
-     - 102.03
-     - -104.4
-     - -102.0
+     - 102.81
+     - -129.0
+     - -102.8
    * - sample 4
-     - 101.62
-     - -115.0
-     - -101.6
+     - 102.72
+     - -108.8
+     - -102.7
    * - sample 5
-     - 101.83
-     - -122.6
-     - -101.8
+     - 103.21
+     - -110.0
+     - -103.2
    * - sample 6
-     - 101.85
-     - -113.1
-     - -101.8
-   * - sample 7
-     - 101.97
-     - -104.6
-     - -102.0
-   * - sample 8
-     - 101.87
-     - -106.5
-     - -101.9
-   * - sample 9
-     - 101.97
-     - -115.6
-     - -102.0
-   * - sample 10
-     - 102.34
+     - 102.60
      - -112.2
-     - -102.3
+     - -102.6
+   * - sample 7
+     - 103.24
+     - -116.5
+     - -103.2
+   * - sample 8
+     - 102.94
+     - -108.9
+     - -102.9
+   * - sample 9
+     - 102.89
+     - -106.0
+     - -102.9
+   * - sample 10
+     - 102.96
+     - -115.6
+     - -103.0
 
-Mismatch leaves the third harmonic where it is, 101.6 dB to 102.3 dB
-below the tone (sigma 0.20 dB as the sign-off prints it), and it still
+Mismatch leaves the third harmonic where it is, 102.6 dB to 103.2 dB
+below the tone (sigma 0.22 dB as the sign-off prints it), and it still
 sets the SFDR in every sample. The second harmonic, which cancels
-between the sides in the nominal circuit (-174.7 dBc), returns with
-mismatch to between -122.6 dBc and -104.0 dBc. In the worst sample it
-comes within 2.2 dB of the third harmonic. The worst SFDR is 101.62 dB
+between the sides in the nominal circuit (-162.6 dBc), returns with
+mismatch to between -129.0 dBc and -105.0 dBc. In the worst sample it
+comes within 1.8 dB of the third harmonic. The worst SFDR is 102.60 dB
 against the 64 dB limit.

@@ -318,3 +318,24 @@ bench now alters the whole clock pulse to the track level before the
 operating point, holds each bootstrap capacitor at the voltage that its
 own transient leaves late in track, and prints no figure unless the main
 gate drive then agrees with the transient's within 10 mV.
+
+Track resistance of the slow process when hot
+---------------------------------------------
+
+At ss, 1.08 V and 125 C with worst-case passives the track resistance
+read 344.9 ohm with the input at VDD, on the extracted core. Two things
+add up there. The mobility falls with temperature, and N5, which is slow
+on purpose, leaves 42 mV on boot_bottom at the end of hold, so the gate
+drive at VDD is 0.965 V against 1.004 V when cold. A larger Cb (0.86 pF)
+made it worse, 387.7 ohm, because N5 refills it more slowly. Every N0
+segment was made 1.2 times as wide instead (7.74 um in total), which is
+also the smallest step that keeps every finger on the 10 nm grid. That
+gave 284.4 ohm there and 235.5 ohm at the slow corner.
+
+The wider N0 couples more of the gate fall into the floating DAC, and
+the pedestal bench's plate minimum reached -53.3 mV at typical. The
+steadying capacitor grew from 60 fF to 97 fF (-46.2 mV). The larger gate
+load then slowed the gate fall through P2 before N3 fires, and N3b
+reached VDD + 98.8 mV at the hot slow crossing. P2 was widened from
+0.15 um to 0.18 um, which put N3b at VDD + 63 mV and the whole circuit
+within VDD + 83.2 mV there.

@@ -50,7 +50,7 @@ datasheet against the specification, held once both were written.
        that N0 turns on over a few nanoseconds, because the plate switch
        alone cannot carry the DAC's swing back to the input.
      - stress, VDD-to-0 step between samples; plate minimum
-     - met: plate minimum -84, -87 and -77 mV at typical, slow and
+     - met: plate minimum -78, -77 and -78 mV at typical, slow and
        fast (extracted core)
    * - 4
      - A DAC reset driven from the clock pulled the DAC up while the
@@ -75,7 +75,7 @@ datasheet against the specification, held once both were written.
      - The input may change only once ``sampled`` is high. N4 spreads
        its step over a few nanoseconds.
      - droop (step when sampled rises), stress (plate minimum)
-     - droop 0.027 mV at fast; plate minimum -87 mV at slow (extracted
+     - droop 0.027 mV at fast; plate minimum -77 mV at slow (extracted
        core)
    * - 7
      - For inputs near VDD, N3b's drain-source margin was about 50 mV
@@ -159,7 +159,7 @@ datasheet against the specification, held once both were written.
        the clock rises. The stress bench runs a conversion that takes
        the MSB to vss and back.
      - stress, conversion with the MSB at vss
-     - met: whole circuit within VDD + 83, 81 and 79 mV at typical,
+     - met: whole circuit within VDD + 78, 77 and 78 mV at typical,
        slow and fast (extracted core)
    * - R4
      - Hold start overstressed N1 and N2. At the fast corner with the
@@ -198,8 +198,8 @@ datasheet against the specification, held once both were written.
        last, so it takes the upper device's channel charge off the
        midpoint. The stress bench prints when N0 opens.
      - stress, plate minimum and open_ns, every corner
-     - met: whole circuit within VDD + 83, 81 and 79 mV; N0 opens 3.5,
-       5.5 and 2.8 ns after the sampling instant at typical, slow and
+     - met: whole circuit within VDD + 78, 77 and 78 mV; N0 opens 3.6,
+       5.5 and 2.9 ns after the sampling instant at typical, slow and
        fast (extracted core)
    * - R7
      - The clock generator's long-channel delay nodes were kicked past
@@ -210,7 +210,7 @@ datasheet against the specification, held once both were written.
        A 25 fF capacitor holds ``sampled`` against the kick of the SAR
        logic that reads it, and kick_drive is held low in track.
      - clock_generator block bench and stress, every corner
-     - met: whole circuit within VDD + 83 mV; ``sampled`` 9.5 ns after
+     - met: whole circuit within VDD + 78 mV; ``sampled`` 9.5 ns after
        the clock fell at slow (extracted core)
    * - R8
      - The device voltages on the supply ramp were not measured, and the
@@ -224,7 +224,7 @@ datasheet against the specification, held once both were written.
        C1 in the first track after a held ramp, and a timer keeps the
        plates grounded after a track too short to bootstrap.
      - startup and startup_held, every corner
-     - met: 60, 57 and 67 mV running, 61, 53 and 67 mV held, at
+     - met: 57, 57 and 63 mV running, 58, 53 and 64 mV held, at
        typical, slow and fast (extracted core)
    * - R9
      - The droop bench stepped its input 6 ns after the clock fell,
@@ -235,7 +235,7 @@ datasheet against the specification, held once both were written.
        read from 20 ns to 120 ns into a 130 ns hold.
      - droop, every corner
      - ``sampled`` 5.9, 9.5 and 4.3 ns after the clock fell at
-       typical, slow and fast; droop 0.0005, 0.0033 and 0.026 mV
+       typical, slow and fast; droop 0.0006, 0.013 and 0.027 mV
        (extracted core)
    * - 15
      - N4 pulled boot_top down while N1 held boot_bottom at the input
@@ -251,7 +251,7 @@ datasheet against the specification, held once both were written.
      - serious
      - P2 stays weak, so the hold state has no static path.
      - stress and power, input at 0 V
-     - power 14.9 uW at typical (extracted core)
+     - power 15.0 uW at typical (extracted core)
    * - 17
      - Widening the plate switch costs drive power and puts its own
        charge on the plate.
@@ -275,7 +275,7 @@ datasheet against the specification, held once both were written.
        where N4's pull of the gate before N3 fires takes longest, and
        the whole circuit stays within the device-voltage row there.
      - stress, open_ns and plate minimum, every corner
-     - not met at typical and slow: 3.5, 5.5 and 2.8 ns at typical,
+     - not met at typical and slow: 3.6, 5.5 and 2.9 ns at typical,
        slow and fast (extracted core)
    * - 20
      - The droop bench stepped its input whatever ``sampled`` did.
@@ -284,8 +284,8 @@ datasheet against the specification, held once both were written.
      - droop, every corner
      - as R9
    * - M1
-     - At the fast corner the model's SFDR at 4.84 MHz is 11.7 dB above
-       the transistors' (109.08 against 97.34 dB), so the datasheet's
+     - At the fast corner the model's SFDR at 4.84 MHz is 12.2 dB above
+       the transistors' (109.91 against 97.71 dB), so the datasheet's
        fast curves are optimistic. The transistors' third harmonic there
        has a part that the model leaves out.
      - serious
@@ -294,7 +294,9 @@ datasheet against the specification, held once both were written.
        that much. The mechanism is not found (see the model's page).
        The specification compares the two at typical only.
      - model bench at slow and fast, outside CI
-     - @M1@
+     - 2.85 dB at typical, where the row is met; 4.13 dB at slow and
+       12.20 dB at fast, where the specification sets no row (extracted
+       core)
    * - M2
      - The model samples at the clock's falling edge, where the circuit
        samples 0.17 to 0.34 ns later, and it has no start-up rule, so a
@@ -306,9 +308,9 @@ datasheet against the specification, held once both were written.
      - model testbench, sampled delay check
      - documented
    * - M3
-     - The model's pedestal is the nominal one (below 1 pV), so a
+     - The model's pedestal is the nominal one (below 1 nV), so a
        system simulation with the model sees none of the untrimmed
-       pedestal of a real part (sigma 0.093 mV at typical).
+       pedestal of a real part (sigma 0.098 mV at typical).
      - minor
      - None in the model. The datasheet gives the mismatch spread, and
        the model's page lists the pedestal's mismatch as left out.
@@ -333,14 +335,14 @@ datasheet against the specification, held once both were written.
        unless the main gate drive then agrees with the transient's
        within 10 mV.
      - ``make noise``, every corner
-     - gate drive within 0.012 mV of the transient; 93.5, 78.8 and
-       113.3 uV rms at typical, slow and fast (extracted core)
+     - gate drive within 0.012 mV of the transient; 93.4, 78.7 and
+       113.2 uV rms at typical, slow and fast (extracted core)
    * - M6
-     - At ss, 1.08 V and 125 C the track resistance reaches 344.9 ohm,
+     - At ss, 1.08 V and 125 C the track resistance reached 344.9 ohm,
        above the 300 ohm that the specification sets at -40 C, and a
        datasheet giving only the three corners would hide it.
      - minor
-     - The datasheet states the figure under its ranges, and it stays
-       listed in ``signoff/pending``.
+     - Every main-switch segment is 1.2 times as wide, and the
+       datasheet gives the crossings under its ranges.
      - ``make crossings``, slow_hot
-     - @M6@
+     - met: 284.4 ohm at slow_hot, 235.5 ohm at slow (extracted core)

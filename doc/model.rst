@@ -118,9 +118,9 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 910.2
    * - bit-line load C_b (fF)
      - model_constants
-     - 107.3
-     - 115.6
-     - 99.1
+     - 146.4
+     - 158.3
+     - 134.5
    * - top-plate load C_t (fF)
      - model_constants
      - 20.0
@@ -128,19 +128,19 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 18.0
    * - R at mid-supply, side P / N (ohm)
      - resistance
-     - 152.7 / 153.0
-     - 212.2 / 213.3
-     - 148.9 / 149.2
+     - 126.4 / 126.8
+     - 174.7 / 175.7
+     - 123.6 / 123.8
    * - slope of R, side P / N (ohm/V)
      - resistance
-     - 55.1 / 55.3
-     - 117.7 / 118.6
-     - 33.1 / 33.2
+     - 45.6 / 45.7
+     - 97.0 / 97.7
+     - 27.3 / 27.4
    * - curvature of R, side P / N (ohm/V\ :sup:`2`)
      - resistance
-     - 8.17 / 8.47
-     - 27.2 / 29.1
-     - 2.92 / 3.07
+     - 6.99 / 7.30
+     - 22.7 / 24.5
+     - 2.49 / 2.79
    * - pedestal (mV)
      - pedestal
      - 0.0000
@@ -148,14 +148,14 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 0.0000
    * - droop (ppm of the held differential per ns)
      - droop
-     - 0.0064
-     - -0.0425
-     - 0.340
+     - 0.0077
+     - -0.169
+     - 0.343
    * - ``sampled`` delay (ns)
      - droop
-     - 5.902
-     - 9.481
-     - 4.300
+     - 5.904
+     - 9.483
+     - 4.301
 
 The pedestal bench has no mismatch at the nominal corners, so its figure
 is a fraction of a nanovolt there.
@@ -193,9 +193,10 @@ Agreement with the transistors
 ------------------------------
 
 The specification compares the model with the transistors at the typical
-corner only. The other two corners below come from the same record run
-once outside CI (``signoff sim signoff/amethyst.toml sfdr --corner
-slow,fast`` against the model fitted by ``make model-parameters``).
+corner only, in the ``model`` bench of ``signoff run
+signoff/amethyst.toml``. The other two corners below come from the same
+bench run once outside CI (``signoff sim signoff/amethyst.toml model
+--corner slow,fast``).
 
 .. list-table::
    :header-rows: 1
@@ -208,49 +209,52 @@ slow,fast`` against the model fitted by ``make model-parameters``).
      - Model spur phase (deg)
      - Transistor spur phase (deg)
    * - tt
-     - 99.07
-     - 101.53
-     - 2.46
-     - -93.87
-     - -95.44
+     - 100.07
+     - 102.91
+     - 2.85
+     - -93.36
+     - -106.72
    * - slow
-     - 87.57
-     - 91.45
-     - 3.88
-     - -95.54
-     - -88.83
+     - 88.77
+     - 92.89
+     - 4.13
+     - -94.82
+     - -92.35
    * - fast
-     - 109.04
-     - 92.60
-     - 16.44
-     - -93.51
-     - -49.96
+     - 109.91
+     - 97.71
+     - 12.20
+     - -93.01
+     - -65.62
 
 At every corner the largest spur of both is the third harmonic on bin 29.
 The phase is that of the spur against the cube of the tone. A lag of the
 held sample that grows at both ends of the range puts the third harmonic
 near -90 degrees, and a memoryless cubic puts it at 0 or 180 degrees.
 
-At typical and slow both third harmonics are lags from the curvature of the
-main switch resistance, and the model's is 1.33 and 1.56 times the
-transistors'. A run of the full-scale tone that records side P in track
-shows two effects that the DC resistance sweep cannot see. The main gate
-lags its input by about 0.3 ns (the gate-to-input voltage falls 3.1 mV for
-every 10 V/us of input slope at typical), and the gate drive also depends
-on the input at the start of that track phase (by about -6.5 mV/V). To
-first order both move the resistance by an odd function of the signal, so
-they add second and memoryless third harmonics but no lag, and neither
-explains the difference. Its cause is still open.
+At typical and slow both third harmonics are mostly lags from the
+curvature of the main switch resistance, and the model's is 1.39 and
+1.61 times the transistors'. A run of the full-scale tone that records
+side P in track, made on the circuit before the main switch was last
+widened, shows two effects that the DC resistance sweep cannot see. The
+main gate lags its input by about 0.3 ns (the gate-to-input voltage
+falls 3.1 mV for every 10 V/us of input slope at typical), and the gate
+drive also depends on the input at the start of that track phase (by
+about -6.5 mV/V). To first order both move the resistance by an odd
+function of the signal, so they add second and memoryless third
+harmonics but no lag, and neither explains the difference. Its cause is
+still open.
 
 At the fast corner the transistors' third harmonic has a lag part about
-five times the model's and a memoryless part of about the same size, so
-the model misses a mechanism there. Its fast curves below overstate the
-SFDR by about 16 dB at 4.84 MHz, and you should not use them for the
-datasheet without that caveat. The resistance sweep with no test current
-was run once at fast to look for leakage into the bit lines in track. It
-leaves the bit lines between -4 and +6 uV off the input over the whole
-range, almost linearly, which is far too small and too straight to give
-the missing harmonic.
+3.7 times the model's and a memoryless part about 1.7 times the model's
+whole third harmonic, so the model misses a mechanism there. Its fast
+curves below overstate the SFDR by about 12 dB at 4.84 MHz, and the
+datasheet says so beside them. The resistance sweep with no test current
+was run once at fast, on the circuit before the main switch was last
+widened, to look for leakage into the bit lines in track. It left the
+bit lines between -4 and +6 uV off the input over the whole range,
+almost linearly, which is far too small and too straight to give the
+missing harmonic.
 
 Long records
 ------------
@@ -276,25 +280,25 @@ Every figure in this section comes from the model.
      - slow
      - fast
    * - 0.100 MHz
-     - 132.73
-     - 121.22
-     - 142.77
+     - 133.75
+     - 122.44
+     - 143.59
    * - 0.999 MHz
-     - 112.76
-     - 101.24
-     - 122.79
+     - 113.77
+     - 102.46
+     - 123.61
    * - 4.001 MHz
-     - 100.70
-     - 89.20
-     - 110.73
+     - 101.72
+     - 90.41
+     - 111.56
    * - 4.841 MHz
-     - 99.05
-     - 87.55
-     - 109.08
+     - 100.06
+     - 88.76
+     - 109.91
    * - 4.900 MHz
-     - 98.95
-     - 87.44
-     - 108.98
+     - 99.96
+     - 88.66
+     - 109.80
 
 .. list-table:: Model SFDR (dB) at 4.841 MHz
    :header-rows: 1
@@ -304,25 +308,25 @@ Every figure in this section comes from the model.
      - slow
      - fast
    * - 16 mVppd (-40 dB)
-     - 166.19
-     - 149.85
-     - 175.00
+     - 166.17
+     - 151.66
+     - 172.08
    * - 0.16 Vppd (-20 dB)
-     - 138.93
-     - 127.55
-     - 148.68
+     - 139.96
+     - 128.78
+     - 149.49
    * - 1.6 Vppd (0 dB)
-     - 99.05
-     - 87.55
-     - 109.08
+     - 100.06
+     - 88.76
+     - 109.91
    * - 2.16 Vppd
-     - 93.94
-     - 82.33
-     - 104.22
+     - 94.94
+     - 83.53
+     - 105.06
    * - rail to rail (2 VDD)
-     - 92.16
-     - 82.33
-     - 101.13
+     - 93.16
+     - 83.53
+     - 101.99
 
 The third harmonic falls by 20 dB a decade of frequency, as a lag in
 track does, and by 40 dB a decade of level. Below -20 dB the largest spur
@@ -333,7 +337,7 @@ What the model leaves out
 -------------------------
 
 The model has no noise, no mismatch (so its pedestal is the nominal one,
-below 1 pV), no feedthrough of the input in hold and no signal-dependent
+below 1 nV), no feedthrough of the input in hold and no signal-dependent
 charge injection. It samples at the clock's falling edge, where the
 circuit samples 0.17 to 0.34 ns later as the plate switches open, and it
 samples after any track phase, where the circuit keeps the plates

@@ -30,7 +30,7 @@ If you integrate the IP, read the datasheet, `doc/datasheet.rst`. It gives the o
 
 ![Drawn sampler core](doc/sampler_core_layout.png)
 
-The drawn core holds both bootstrap drivers with their main-switch segments, side N mirrored below side P about the differential axis. It measures 37.25 um by 92.58 um (3449 um2). You can draw it with `make layout` and redraw the picture with `make layout-picture`. DRC reports no error and LVS matches (`signoff run signoff/sampler_core.toml`).
+The drawn core holds both bootstrap drivers with their main-switch segments, side N mirrored below side P about the differential axis. It measures 37.25 um by 92.88 um (3460 um2). You can draw it with `make layout` and redraw the picture with `make layout-picture`. DRC reports no error and LVS matches (`signoff run signoff/sampler_core.toml`).
 
 ## Results
 
@@ -38,27 +38,27 @@ Every bench simulates the drawn core extracted, with the clock generator, the le
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| SFDR, 1.6 Vppd at 4.84 MHz | at least 64 dB (70 dB stretch) | 101.95 dB | 91.49 dB | 97.34 dB | extracted |
-| Track resistance | at most 300 ohm, slow | 189.2 ohm | 285.7 ohm | 172.6 ohm | extracted |
-| Resistance max/min over the signal range | at most 1.6, slow | 1.319 | 1.466 | 1.144 | extracted |
+| SFDR, 1.6 Vppd at 4.84 MHz | at least 64 dB (70 dB stretch) | 102.91 dB | 92.89 dB | 97.71 dB | extracted |
+| Track resistance | at most 300 ohm, slow | 156.75 ohm | 235.45 ohm | 143.15 ohm | extracted |
+| Resistance max/min over the signal range | at most 1.6, slow | 1.318 | 1.466 | 1.143 | extracted |
 | Differential pedestal, mean of 30 mismatch samples | within 1 mV, typical | 0.013 mV | | | extracted, inputs at mid-supply |
-| Differential pedestal, sigma | at most 1.5 mV, typical | 0.093 mV | | | extracted |
-| Differential droop over 100 ns | at most 2 mV | 0.0005 mV | 0.0033 mV | 0.026 mV | extracted |
-| Device voltage less VDD | at most 100 mV | 82.5 mV | 81.1 mV | 79.2 mV | extracted |
-| The same from time zero of a 10 us ramp, clock running | at most 100 mV | 59.8 mV | 57.1 mV | 66.6 mV | extracted |
-| The same, clock held low through the ramp | at most 100 mV | 60.6 mV | 53.2 mV | 66.6 mV | extracted |
+| Differential pedestal, sigma | at most 1.5 mV, typical | 0.098 mV | | | extracted |
+| Differential droop over 100 ns | at most 2 mV | 0.0006 mV | 0.0131 mV | 0.0266 mV | extracted |
+| Device voltage less VDD | at most 100 mV | 77.6 mV | 77.1 mV | 77.9 mV | extracted |
+| The same from time zero of a 10 us ramp, clock running | at most 100 mV | 57.0 mV | 56.7 mV | 63.3 mV | extracted |
+| The same, clock held low through the ramp | at most 100 mV | 57.6 mV | 52.6 mV | 63.9 mV | extracted |
 | Late track phases on the ramp, clock running / held | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
-| Supply power | at most 25 uW, typical | 14.9 uW | 12.1 uW | 20.8 uW | extracted |
-| Model SFDR less transistor SFDR | at most 3 dB, typical | 2.89 dB (model 99.06 dB) | | | model against the extracted core |
+| Supply power | at most 25 uW, typical | 15.0 uW | 12.1 uW | 20.9 uW | extracted |
+| Model SFDR less transistor SFDR | at most 3 dB, typical | 2.85 dB (model 100.07 dB) | | | model against the extracted core |
 
 Other figures of the same runs:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| N0 open after the sampling instant (stress bench) | 3.53 ns | 5.47 ns | 2.84 ns |
+| N0 open after the sampling instant (stress bench) | 3.57 ns | 5.52 ns | 2.88 ns |
 | `sampled` after the clock falls (droop bench) | 5.90 ns | 9.48 ns | 4.30 ns |
 
-N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core takes 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine). CI (`.ci/run` on a clean clone of commit becbfaf, with an empty HOME) took 1572 s, 26.2 minutes, on this machine beside other runs, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (101.62 dB to 102.34 dB) and each block's bench at the crossings of the ranges are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Rows still open are listed in `signoff/pending` with their reasons.
+N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit becbfaf, with an empty HOME) took 1572 s, 26.2 minutes, on this machine beside other runs, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. No row is open, so `signoff/pending` is empty.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
@@ -102,7 +102,7 @@ The DAC must follow these rules, or its plates are pushed below vss:
 - Return every bottom plate to VDD before the clock rises, and hold it there until `sampled` falls.
 - Change the input (for example a multiplexer step) only while `sampled` is high.
 
-The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each main-switch segment is sized with its bit down to the minimum width.
+The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each main-switch segment is sized with its bit down to a floor of 0.18 um.
 
 ## Files
 
