@@ -95,7 +95,7 @@ resistance-curve: model-parameters
 	  --table doc/resistance.csv --plot doc/resistance.png
 
 # Phase timing of the clock generator's block bench at every corner, outside CI
-timing:
+timing: layout
 	mkdir -p $(TIMING_DIR)
 	{ echo 'name = "amethyst_timing"'; cat $(CONFIG) benches/clock_generator.toml; } > $(TIMING_DIR)/amethyst.toml
 	signoff sim $(TIMING_DIR)/amethyst.toml clock_generator --corner tt,slow,fast -j 3 --out $(TIMING_DIR)/out \

@@ -256,6 +256,21 @@ bit lines between -4 and +6 uV off the input over the whole range,
 almost linearly, which is far too small and too straight to give the
 missing harmonic.
 
+A copy of the fast SFDR deck that also reads the differential input node
+(after the source resistors) and the differential DAC voltage (bit line
+7 less top plate) at each sampling instant was run once on the committed
+circuit and is not kept. At the instant the DAC holds the third
+harmonic at -103.4 dBc, against -109.9 dBc in the model, and 10 ns into
+hold, once the bottom plates are back at VDD, the top plates hold it at
+-96.7 dBc. So most of the excess arises after the sampling instant, as
+the top plates float while N0 opens and then follow the bit lines to
+VDD. The nonlinear junction capacitance on the top plate, which the
+model leaves out, acts in both steps and is the likely term, but it was
+not added and tested. The input node already carries the third harmonic
+at -98.1 dBc at the instant, more than the DAC, so part of it cancels
+in track. No term was added to the model, because the specification
+compares the two at typical, where they agree.
+
 Long records
 ------------
 

@@ -1,4 +1,4 @@
-# Data table reader
+# Data tables
 
 import argparse
 import csv

@@ -58,7 +58,7 @@ Other figures of the same runs:
 | N0 open after the sampling instant (stress bench) | 3.57 ns | 5.52 ns | 2.88 ns |
 | `sampled` after the clock falls (droop bench) | 5.90 ns | 9.48 ns | 4.30 ns |
 
-N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit becbfaf, with an empty HOME) took 1572 s, 26.2 minutes, on this machine beside other runs, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. No row is open, so `signoff/pending` is empty.
+N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 1ee9294, with an empty HOME) took 1614 s, 26.9 minutes, on this machine beside one other simulation, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. No row is open, so `signoff/pending` is empty.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
@@ -109,7 +109,7 @@ The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `amethyst_sampler` |
-| `benches/` | one ngspice deck per row of the specification, and the shared harness with the DAC model |
+| `benches/` | one ngspice deck per row of the specification, the noise and clock generator benches, and the shared harness with the DAC model |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench and its record testbench (see `doc/model.rst`) |
 | `scripts/` | the measurements that the decks hand their records to |
 | `tests/` | tests of those measurements, with their inputs in `tests/cases/` |
