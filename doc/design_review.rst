@@ -99,41 +99,42 @@ datasheet against the specification, held once both were written.
      - minor
      - droop stretches the hold to 120 ns and prints boost's minimum.
      - droop, fast corner
-     - 0.029 mV; boost held at 2.56 V
+     - 0.027 mV; boost held at 2.41 V (extracted core)
    * - 10
      - The tracking budget forced a leaky plate switch.
      - minor
      - The plate switch is sized with its leakage. The kit's minimum
        length leaks least, so it is 5 um at 0.13 um.
      - resistance, droop
-     - 255.7 ohm at slow; droop 0.029 mV
+     - 235.5 ohm at slow; droop 0.027 mV (extracted core)
    * - 11
      - N0's own channel charge onto the floating DAC node.
      - minor
-     - N3 discharges the gate slowly, and a 60 fF capacitor on the MSB
+     - N3 discharges the gate slowly, and a 97 fF capacitor on the MSB
        output steadies the floating DAC. The pedestal bench prints the
        plate minimum.
      - pedestal, 30 mismatch samples
-     - sigma 0.156 mV; plate minimum printed
+     - sigma 0.098 mV; plate minimum printed (extracted core)
    * - 12
      - The power basis gave 2.5 pJ for a 15 uW target.
      - minor
      - 2.5 pJ is the limit and 1.5 pJ the target.
      - power, typical
-     - 6.59 uW
+     - 15.0 uW (extracted core)
    * - 13
      - No time step, tolerance or run count for the CI budget.
      - minor
      - Every deck sets its own tolerances. ``make tolerance`` reruns the
        SFDR deck at ten times tighter reltol and chgtol.
      - ``make tolerance``; CI wall time
-     - 104.22 dB, then 104.20 dB tighter
+     - 104.22 dB, then 104.20 dB tighter (circuit of the first
+       commit, not repeated)
    * - 14
      - The resistance budget used Vth of 0.6 V and the drawn length.
      - minor
      - The first bench replaced the budget. N0 was widened after it.
      - resistance, slow corner
-     - 255.7 ohm, ratio 1.40
+     - 235.5 ohm, ratio 1.47 (extracted core)
    * - R1
      - One main-switch output per side ties every DAC bottom plate
        together, so the SAR cannot switch its bits.
