@@ -16,6 +16,7 @@ def corner_rows(corner, path):
     # Side N's input runs downwards, so its levels are matched by input voltage
     order_n = columns["vin_n"].argsort()
     levels_n = columns["vin_n"][order_n]
+    ohms_n = ohms["n"][order_n]
     rows = []
     for index, vin in enumerate(columns["vin_p"]):
         match = int(abs(levels_n - vin).argmin())
@@ -26,7 +27,7 @@ def corner_rows(corner, path):
             "vdd": round(float(columns["vdd"][index]), 4),
             "input_v": round(float(vin), 4),
             "side_p_ohm": round(float(ohms["p"][index]), 2),
-            "side_n_ohm": round(float(ohms["n"][order_n][match]), 2),
+            "side_n_ohm": round(float(ohms_n[match]), 2),
         })
     return rows
 
