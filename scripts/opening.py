@@ -31,7 +31,13 @@ def measure(folder, arguments):
     if not pairs:
         raise table.MeasureError("no --pair GATE INPUT given")
     instant_node = arguments.instant.lower()
+    plates = [plate.lower() for plate in arguments.plate]
+    sampled = arguments.sampled.lower() if arguments.sampled else None
+    if plates and not sampled:
+        raise table.MeasureError("--plate needs --sampled, the node whose rise ends each floating window")
     required = ["time", arguments.vdd.lower(), instant_node] + [node for pair in pairs for node in pair]
+    if plates:
+        required += plates + [sampled]
     columns = table.read_table(folder / arguments.table, required, min_rows=2)
     time = columns["time"]
     vdd = columns[arguments.vdd.lower()]
@@ -55,7 +61,40 @@ def measure(folder, arguments):
             if worst is None or delay > worst[0]:
                 worst = (delay, gate, instant)
     table.log(f"latest opening: {worst[1]}, {worst[0] * 1e9:.3f} ns after {worst[2] * 1e9:.3f} ns")
-    return [("open_ns", worst[0] * 1e9, 3)]
+    figures = [("open_ns", worst[0] * 1e9, 3)]
+    if plates:
+        figures.append(("float_plate_min_v", floating_minimum(time, columns, level, instants, plates, sampled), 4))
+    return figures
+
+
+def floating_minimum(time, columns, level, instants, plates, sampled):
+    # Windows from each sampling instant to the next rise of sampled
+    rises = rising_crossings(time, columns[sampled] - level, 0.0)
+    lowest = None
+    for number, instant in enumerate(instants):
+        later = [rise for rise in rises if rise > instant]
+        if not later:
+            raise table.MeasureError(f"{sampled} does not rise after the instant at {instant * 1e9:.3f} ns")
+        end = later[0]
+        following = instants[number + 1] if number + 1 < len(instants) else None
+        if following is not None and end > following:
+            raise table.MeasureError(
+                f"{sampled} does not rise between the instants at {instant * 1e9:.3f} ns and {following * 1e9:.3f} ns"
+            )
+        inside = (time >= instant) & (time <= end)
+        if not numpy.any(inside):
+            raise table.MeasureError(f"no time point between {instant * 1e9:.3f} ns and {end * 1e9:.3f} ns")
+
+        # Lowest plate in the window
+        for plate in plates:
+            voltage = numpy.where(inside, columns[plate], numpy.inf)
+            i = int(numpy.argmin(voltage))
+            table.log(f"{plate} floats down to {voltage[i]:.4f} V at {time[i] * 1e9:.3f} ns, "
+                      f"window {instant * 1e9:.3f} ns to {end * 1e9:.3f} ns")
+            if lowest is None or voltage[i] < lowest[0]:
+                lowest = (voltage[i], plate, time[i])
+    table.log(f"lowest floating plate: {lowest[1]}, {lowest[0]:.4f} V at {lowest[2] * 1e9:.3f} ns")
+    return lowest[0]
 
 
 if __name__ == "__main__":
@@ -65,5 +104,7 @@ if __name__ == "__main__":
     parser.add_argument("--instant", required=True, metavar="NODE", help="node whose rise through VDD/2 is the sampling instant")
     parser.add_argument("--pair", nargs=2, action="append", default=[], metavar=("GATE", "INPUT"), help="main-switch gate and its input node")
     parser.add_argument("--below", type=float, default=0.3, metavar="V", help="gate less input at which the switch counts as open, default 0.3 V")
+    parser.add_argument("--plate", action="append", default=[], metavar="NODE", help="top plate whose lowest voltage while floating is printed")
+    parser.add_argument("--sampled", metavar="NODE", help="node whose rise through VDD/2 ends each floating window")
     parser.add_argument("--start", type=float, default=0.0, metavar="T", help="seconds to skip")
     table.run(parser, measure)

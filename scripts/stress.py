@@ -159,6 +159,8 @@ def flatten(netlist):
 
 def measure(folder, arguments):
     supply = arguments.vdd.lower()
+    substrate = arguments.substrate.lower()
+    substrate = "0" if substrate in GROUND else substrate
     plates = [plate.lower() for plate in arguments.plate]
 
     # Flat device list
@@ -177,7 +179,7 @@ def measure(folder, arguments):
 
     # Node voltages after the start time
     columns = table.read_table(folder / "stress.txt", ["time", supply])
-    nodes = {node for _, _, terminals in devices for node in terminals} | set(plates)
+    nodes = {node for _, _, terminals in devices for node in terminals} | set(plates) | {substrate}
     missing = sorted(node for node in nodes if node != "0" and node not in columns)
     if missing:
         shown = ", ".join(missing[:10]) + (" ..." if len(missing) > 10 else "")
@@ -215,16 +217,42 @@ def measure(folder, arguments):
         i = int(numpy.argmin(voltage[plate]))
         worst.append((-voltage[plate][i], plate, "plate", time[i], voltage[plate][i]))
 
+    # Most forward junction of each device and n-well
+    # An extracted device may list source and drain the other way round
+    # from the schematic, so a junction is named as the netlist has it.
+    junctions = []
+    wells = set()
+    for path, kind, (drain, gate, source, bulk) in devices:
+        for terminal, node in (("source", source), ("drain", drain)):
+            forward = voltage[bulk] - voltage[node] if kind == "nmos" else voltage[node] - voltage[bulk]
+            i = int(numpy.argmax(forward))
+            junctions.append((forward[i], f"{path} {terminal}", node, bulk, time[i], i))
+        if kind == "pmos":
+            wells.add(bulk)
+    for well in sorted(wells):
+        forward = voltage[substrate] - voltage[well]
+        i = int(numpy.argmax(forward))
+        junctions.append((forward[i], f"n-well {well}", substrate, well, time[i], i))
+    table.log(f"{len(wells)} n-wells against the substrate node {substrate}")
+
+    junctions.sort(key=lambda entry: entry[0], reverse=True)
+    for forward, label, anode, cathode, instant, i in junctions[:REPORTED]:
+        table.log(
+            f"{forward * 1e3:8.2f} mV forward  {label} junction, {anode} = {voltage[anode][i]:.4f} V, "
+            f"{cathode} = {voltage[cathode][i]:.4f} V at {instant:.6g} s"
+        )
+
     worst.sort(key=lambda entry: entry[0], reverse=True)
     for excess, path, pair, instant, volts in worst[:REPORTED]:
         table.log(f"{excess * 1e3:8.2f} mV  {path} {pair} = {volts:.4f} V at {instant:.6g} s")
-    return [("excess_mv", worst[0][0] * 1e3, 2)]
+    return [("excess_mv", worst[0][0] * 1e3, 2), ("junction_mv", junctions[0][0] * 1e3, 2)]
 
 
 if __name__ == "__main__":
-    parser = table.command("Device voltages beyond the instantaneous VDD")
+    parser = table.command("Device voltages beyond the instantaneous VDD, and forward junctions")
     parser.add_argument("--vdd", default="vdd", metavar="NODE", help="supply node, default vdd")
     parser.add_argument("--plate", action="append", default=[], metavar="NODE", help="plate node that must stay above 0 V")
     parser.add_argument("--under", default="", metavar="PATH", help="only devices inside this instance, such as xbench.xdut")
+    parser.add_argument("--substrate", default="0", metavar="NODE", help="substrate node for the n-well junctions, default ground")
     parser.add_argument("--start", type=float, default=0.0, metavar="T", help="seconds to skip")
     table.run(parser, measure)

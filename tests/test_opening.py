@@ -6,21 +6,27 @@ import pytest
 from measure_run import ROOT, assert_fails, run_measure, write_table
 
 SCRIPT = ROOT / "scripts" / "opening.py"
-NAMES = ["time", "vdd", "early", "gate_p", "in_p", "gate_n", "in_n"]
+NAMES = ["time", "vdd", "early", "gate_p", "in_p", "gate_n", "in_n", "sampled", "plate_p", "plate_n"]
 STEP = 0.01e-9
 PERIOD = 100e-9
 INSTANT = 50e-9
 SUPPLY = 1.2
 PAIRS = ["--instant", "early", "--pair", "gate_p", "in_p", "--pair", "gate_n", "in_n"]
+SAMPLED_DELAY = 5e-9
+PLATES = ["--plate", "plate_p", "--plate", "plate_n", "--sampled", "sampled"]
 
 
 def run_script(folder, *options):
     return run_measure(SCRIPT, folder, *PAIRS, *options)
 
 
-def record(folder, delays_p, delays_n=None, fall=0.5e-9):
+def record(folder, delays_p, delays_n=None, fall=0.5e-9, dips=(), sampled_delay=SAMPLED_DELAY, skipped=()):
     # Gate less input falls linearly from VDD to 0 over 'fall', and crosses
-    # 0.3 V at the given delay after each sampling instant
+    # 0.3 V at the given delay after each sampling instant. sampled rises
+    # through VDD/2 at the given delay after each instant but in the skipped
+    # periods, and each dip
+    # (period, plate, time after the instant, lowest voltage) is a
+    # triangle 0.4 ns wide on a plate that otherwise sits at 0 V.
     delays_n = delays_n or delays_p
     periods = len(delays_p)
     time = numpy.arange(round(periods * PERIOD / STEP) + 1) * STEP
@@ -33,6 +39,13 @@ def record(folder, delays_p, delays_n=None, fall=0.5e-9):
         start = INSTANT + numpy.array(delays)[period] - fall * (1 - 0.3 / SUPPLY)
         overdrive = SUPPLY * numpy.clip(1 - (within - start) / fall, 0, 1)
         columns[f"gate_{side}"] = columns[f"in_{side}"] + overdrive
+    columns["sampled"] = SUPPLY * numpy.clip((within - INSTANT - sampled_delay) / 0.1e-9 + 0.5, 0, 1)
+    columns["sampled"][numpy.isin(period, skipped)] = 0.0
+    for plate in ("plate_p", "plate_n"):
+        columns[plate] = numpy.zeros_like(time)
+    for number, plate, after, lowest in dips:
+        centre = number * PERIOD + INSTANT + after
+        columns[plate] = numpy.minimum(columns[plate], lowest * numpy.clip(1 - numpy.abs(time - centre) / 0.2e-9, 0, 1))
     write_table(folder / "stress.txt", NAMES, zip(*(columns[name] for name in NAMES)))
 
 
@@ -110,3 +123,85 @@ def test_garbled(tmp_path):
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert_fails(*run_script(tmp_path))
+
+
+# Floating plate
+@pytest.mark.parametrize("lowest", [-0.035, -0.07])
+def test_known_plate_dip(tmp_path, lowest):
+    record(tmp_path, [2e-9, 2e-9], dips=[(0, "plate_p", 2e-9, lowest)])
+    result, figures = run_script(tmp_path, *PLATES)
+    assert result.returncode == 0, result.stderr
+    assert figures["float_plate_min_v"] == pytest.approx(lowest, abs=1e-4)
+    assert figures["open_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_plate_dips_outside_window(tmp_path):
+    # Deeper dips before the instant and after sampled rises are not counted
+    dips = [(0, "plate_p", -1e-9, -0.2), (0, "plate_n", SAMPLED_DELAY + 1e-9, -0.3), (0, "plate_p", 4.5e-9, -0.04)]
+    record(tmp_path, [2e-9], dips=dips)
+    result, figures = run_script(tmp_path, *PLATES)
+    assert result.returncode == 0, result.stderr
+    assert figures["float_plate_min_v"] == pytest.approx(-0.04, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", ["p_first", "n_first"])
+def test_lowest_plate_either_order(tmp_path, order):
+    deep, shallow = ("plate_p", "plate_n") if order == "p_first" else ("plate_n", "plate_p")
+    record(tmp_path, [2e-9, 2e-9], dips=[(0, deep, 1e-9, -0.06), (1, shallow, 3e-9, -0.03)])
+    result, figures = run_script(tmp_path, *PLATES)
+    assert figures["float_plate_min_v"] == pytest.approx(-0.06, abs=1e-4)
+    assert f"lowest floating plate: {deep}, -0.0600 V" in result.stderr
+
+
+@pytest.mark.parametrize("order", ["first_deeper", "second_deeper"])
+def test_lowest_hold_either_order(tmp_path, order):
+    depths = (-0.08, -0.02) if order == "first_deeper" else (-0.02, -0.08)
+    record(tmp_path, [2e-9, 2e-9], dips=[(0, "plate_n", 2e-9, depths[0]), (1, "plate_n", 2e-9, depths[1])])
+    _, figures = run_script(tmp_path, *PLATES)
+    assert figures["float_plate_min_v"] == pytest.approx(-0.08, abs=1e-4)
+
+
+def test_plate_start_skips_first_hold(tmp_path):
+    record(tmp_path, [2e-9, 2e-9], dips=[(0, "plate_p", 2e-9, -0.09), (1, "plate_p", 2e-9, -0.01)])
+    _, figures = run_script(tmp_path, *PLATES, "--start", "90e-9")
+    assert figures["float_plate_min_v"] == pytest.approx(-0.01, abs=1e-4)
+
+
+def test_no_plate_no_figure(tmp_path):
+    record(tmp_path, [2e-9], dips=[(0, "plate_p", 2e-9, -0.09)])
+    result, figures = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"open_ns"}
+
+
+def test_plate_without_sampled(tmp_path):
+    record(tmp_path, [2e-9])
+    assert_fails(*run_script(tmp_path, "--plate", "plate_p"))
+
+
+def test_missing_sampled_column(tmp_path):
+    record(tmp_path, [2e-9])
+    path = tmp_path / "stress.txt"
+    path.write_text(path.read_text().replace("sampled", "sampler", 1))
+    assert_fails(*run_script(tmp_path, *PLATES))
+
+
+def test_missing_plate_column(tmp_path):
+    record(tmp_path, [2e-9])
+    assert_fails(*run_script(tmp_path, *PLATES, "--plate", "plate_x"))
+
+
+def test_sampled_never_rises(tmp_path):
+    # sampled rises at the very end of the record, past the only window
+    record(tmp_path, [2e-9], sampled_delay=PERIOD)
+    result, figures = run_script(tmp_path, *PLATES)
+    assert_fails(result, figures)
+    assert "does not rise" in result.stderr
+
+
+def test_sampled_skips_a_hold(tmp_path):
+    # Without a rise in the first hold its window would run into the next one
+    record(tmp_path, [2e-9, 2e-9], skipped=[0])
+    result, figures = run_script(tmp_path, *PLATES)
+    assert_fails(result, figures)
+    assert "between the instants" in result.stderr
