@@ -12,7 +12,7 @@ Crossings of the ranges
 -----------------------
 
 You can repeat this run with ``make crossings``. It runs each block's
-shortest bench at five corners that the specification's ranges allow
+shortest bench at seven corners that the specification's ranges allow
 beyond the three of the rows: the clock generator's block bench, the
 whole-circuit start-up with the clock held low for the level shifter,
 and the resistance, droop and stress benches for the core and the plate
@@ -65,6 +65,20 @@ ramp.
      - 140.9, 1.139
      - 0.0212
      - 83.6, 3.44
+   * - slow_nmos_fast_pmos_cold_high
+     - sf, 1.32 V, -40 C, best case
+     - 59.2, 4.31
+     - 68.1
+     - 131.9, 1.240
+     - 0.0002
+     - 81.7, 2.80
+   * - fast_nmos_slow_pmos_cold_high
+     - fs, 1.32 V, -40 C, best case
+     - 61.7, 4.37
+     - 66.8
+     - 120.3, 1.212
+     - 0.0005
+     - 82.7, 2.84
 
 Every block works at every crossing: no late track phase on the ramp,
 ``sampled`` within 10 ns, and every device within VDD + 100 mV. Two
@@ -72,6 +86,15 @@ crossings first missed the device-voltage row and were mended (see the
 design notes, "Crossings of the ranges"): slow_hot at VDD + 119 mV (N3b
 at the start of hold) and slow_best_passives at VDD + 100.2 mV (the
 plate switch's midpoint at the start of track).
+
+The two crossings of the process itself, sf and fs, were added later
+and run on the same circuit as the other five (``signoff sim`` of the
+crossings configuration at those two corners). The stress bench there
+also prints the floating plate's lowest voltage between the sampling
+instant and ``sampled``, -78.3 mV at sf and -80.2 mV at fs, below the
+plan's -50 mV bound (see the design review, row 24), and the worst
+forward junction, 396.9 mV at sf and 449.7 mV at fs (P2's drain against
+its well at the start of hold, row 25).
 
 The track resistance first reached 344.9 ohm at slow_hot, against the
 300 ohm that the specification sets at the slow corner and -40 C. Every
