@@ -43,15 +43,70 @@ Operating conditions
      - up to 2 VDD (rail to rail)
      - 1.6 Vppd
    * - DAC of each side
-     - 256 units of 3.9 fF cap_cmim (128, 64, 32, 16, 8, 4, 2, 1 and a
-       dummy unit), bottom plates on the main switch, top plate on the
-       plate switch
-     - 1 pF
+     - nine cap_cmim, one for each bit and a dummy unit (see below),
+       bottom plates on the main switch, top plate on the plate switch
+     - 1.01 pF
 
 Every figure below was simulated with the input fed from a kit rppd
 resistor (w = 4 um, l = 1.2 um, 95 ohm at typical) on each side, the
-clock from a kit inverter, and the DAC above with its bottom-plate
-parasitics and a PMOS reset switch on each bit line. The corners are
+clock from a kit inverter, and the DAC below with its parasitics. In the
+benches of the specification's rows the DAC's bit lines are reset to VDD
+in hold by one PMOS each. The conversion benches drive every bit line
+with an inverter at the limit of the driver rule, from an ideal
+comparator and SAR logic.
+
+Each bit of the DAC is one square cap_cmim, so the perimeter
+capacitance makes the ratios slightly less than binary.
+
+.. list-table:: DAC of each side, as simulated
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bit
+     - cap_cmim side (um)
+     - Capacitance at typical (fF)
+     - Bottom-plate parasitic (fF)
+   * - 7 (MSB)
+     - 18.26
+     - 503.1
+     - 10
+   * - 6
+     - 12.91
+     - 252.1
+     - 5
+   * - 5
+     - 9.13
+     - 126.5
+     - 2.5
+   * - 4
+     - 6.46
+     - 63.6
+     - 1.3
+   * - 3
+     - 4.57
+     - 32.1
+     - 0.6
+   * - 2
+     - 3.23
+     - 16.2
+     - 0.3
+   * - 1
+     - 2.28
+     - 8.2
+     - 0.2
+   * - 0
+     - 1.61
+     - 4.2
+     - 0.1
+   * - dummy
+     - 1.61
+     - 4.2
+     - 0.1
+
+The top plate carries 20 fF of comparator and wiring capacitance. The
+capacitances are the kit's 1.5 fF/um\ :sup:`2` and 40 aF/um of
+perimeter at typical, so the MSB holds 127.5 of the 256 units that the
+array would hold if every bit were an exact multiple of the dummy unit. The corners are
 typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives)
 and fast (ff, 1.32 V, 125 C, best-case passives).
 
@@ -150,16 +205,6 @@ tt,slow,fast``).
 The hold phase that your SAR logic can use runs from the rise of
 ``sampled`` to the next rising clock edge, at least 40 ns at 10 MS/s.
 
-Your DAC must keep these rules, or its plates are pushed below vss:
-
-- Switch a bottom plate only while ``sampled`` is high.
-- Drive every bottom plate to VDD first once ``sampled`` rises, never to
-  vss first.
-- Return every bottom plate to VDD before the clock rises, and hold it
-  there until ``sampled`` falls.
-- Change the input (for example a multiplexer step) only while
-  ``sampled`` is high.
-
 The held sample is read on the top plates. Once every bottom plate is
 back at VDD, each top plate holds VDD less the sampled input of its
 side, so the differential has the opposite sign of the input and about
@@ -172,6 +217,127 @@ A track phase shorter than about 32 ns at the slow corner counts as a
 start-up phase, in which the plates stay grounded and ``sampled`` stays
 low through the hold that follows. At 10 MS/s every track phase is long
 enough.
+
+Conversion
+----------
+
+Your SAR logic converts the held sample by switching the bottom plates
+between VDD and vss while ``sampled`` is high. Each top plate sits at VDD
+less its input with every bottom plate at VDD, and a bottom plate can
+only lower it, so the switching scheme decides whether a top plate is
+taken below vss, where the plate switch conducts and the sample is lost.
+Use one-sided trial switching:
+
+1. Once ``sampled`` rises, drive every bottom plate to VDD.
+2. Compare with every bottom plate at VDD. This gives the sign. The side
+   whose top plate is higher (the lower input) is the searching side. The
+   other side's bottom plates stay at VDD for the whole conversion.
+3. For bits 7 down to 0, switch the searching side's bit from VDD to vss
+   as a trial and compare. Keep it at vss if the searching side's top
+   plate is still the higher one, and otherwise return it to VDD. Return
+   a rejected bit at least 1.2 ns before the next trial starts.
+4. Return every bottom plate to VDD before the clock rises, hold it there
+   until ``sampled`` falls, and then let go of it.
+
+This gives 9 bits (the sign and 8 magnitude bits), the same code as
+monotonic switching, from 9 comparisons. Monotonic switching lowers the
+top plates' common mode by about VDD/2 and loses the sample for any input
+common mode above VDD/2, so do not use it with this IP.
+
+During the conversion the non-searching top plate stays at VDD less the
+higher input, and the searching plate ends there. The lowest plate
+voltage is reached in the deepest overshooting trial and is VDD/2\ :sup:`m`
+less the lower input, where m is 1 while the input difference is below
+VDD/2, 2 below 3VDD/4, and so on. The scheme therefore serves every input
+pair with both inputs at most VDD - 50 mV that meets either condition:
+
+- the input common mode is at most VDD/2 (this includes the 1.6 Vppd
+  range around mid-supply), or
+- the lower input is at most VDD/2 and the difference is below VDD/2
+  (this includes pseudo-differential use, one input at VDD/2 and the other
+  anywhere from 0 V to VDD - 50 mV).
+
+The 50 mV below VDD keeps the non-searching plate far enough above vss
+that the plate switch's leakage at 125 C moves the held difference by
+less than 0.5 mV over a conversion. Pairs with both inputs above VDD/2
+are not served, see below.
+
+Drive every bit line so that no device of the IP sees more than VDD +
+100 mV while your DAC switches. A bit line that moves lifts or lowers
+the top plate, and the top plate kicks every bit line that is held, by
+about the top plate's slew times the holding driver's time constant.
+Hold every bit line at least as stiffly as an sg13_lv inverter with
+0.25 um of PMOS and 0.125 um of NMOS for each unit of the DAC (32 um and
+16 um for the MSB, at least 0.3 um each), and ramp the drivers' gates no
+faster than this:
+
+.. list-table:: Gate ramps of the bit-line drivers, at least
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Move
+     - Gate ramp
+   * - Trial, VDD to vss
+     - 0.5 ns
+   * - Return of a rejected bit, vss to VDD
+     - 1 ns
+   * - Final return of every kept bit, vss to VDD
+     - 2 ns
+   * - Taking the lines at the rise of ``sampled``, letting go after it falls
+     - 0.5 ns time constant
+
+Take the floating lines at the rise of ``sampled`` with no more than an
+eighth of each driver's PMOS, and switch in the rest once the lines are
+at VDD. The gate-drain charge of a full driver's PMOS pulls the floating
+lines, and with them the floating top plate, about 45 mV down at the
+slow corner. A driver that switches in one step, even at this strength,
+also lets go of the lines with enough channel charge to lift them past
+VDD + 100 mV. With these drivers the MSB line falls in about 0.15 ns
+(10-90 %) in a trial and rises in 0.25 to 0.73 ns over the corners. Never change the
+input between the falling clock edge and the rise of ``sampled``. A
+multiplexer step is best made as ``sampled`` rises.
+
+.. list-table:: Conversion of the served pairs (extracted core)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Largest code error against the same DAC with ideal switches (LSB)
+     - 0
+     - 0
+     - 1
+   * - Largest change of the held difference over a conversion (mV)
+     - 0.065
+     - 0.059
+     - 0.404
+   * - Lowest top plate during a conversion (mV)
+     - -7.9
+     - -23.6
+     - -6.3
+   * - Device voltage less VDD during the conversions (mV)
+     - 74.7
+     - 65.8
+     - 73.5
+
+These come from the conversion bench (``signoff sim signoff/amethyst.toml
+conversion --corner tt,slow,fast``), which converts eleven DC input
+pairs, one a period: the differential -0.8, -0.4, 0, 0.4 and 0.8 V around
+VDD/2, pseudo-differential pairs with the other input at 50 mV, VDD/4,
+3VDD/4 and VDD - 50 mV (and the mirror of the last), and both inputs at
+50 mV. The held difference is read before the first trial and after the
+final return, with every bottom plate at VDD. The code error of 1 LSB at
+the fast corner is the pair at VDD - 50 mV and VDD/2, whose
+non-searching plate rests at 50 mV for the whole conversion.
+
+Input pairs with both inputs above VDD/2 take the searching plate below
+vss in the first trials, and the sample is lost. The conversion_high
+bench converts four such pairs. At the fast corner both inputs at VDD -
+50 mV convert 52 LSB off, with the plate at -530 mV and the
+held difference moved by 265.0 mV. These pairs are listed as open in
+``signoff/pending``.
 
 Performance
 -----------
@@ -496,12 +662,13 @@ Across the ranges
 -----------------
 
 The rows hold at the three corners above. The shortest bench of each
-block was also run at five crossings of the ranges (``make crossings``):
-ss at 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, and each
-process with the other extreme of the passives. Every block works at
-each of them, and every row that the benches measure holds there.
+block was also run at seven crossings of the ranges (``make
+crossings``): ss at 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and
+-40 C, each process with the other extreme of the passives, and sf and
+fs at 1.32 V, -40 C with best-case passives. Every block works at each
+of them, and every row that the benches measure holds there.
 
-.. list-table:: Worst figures over the five crossings (extracted)
+.. list-table:: Worst figures over the seven crossings (extracted)
    :header-rows: 1
    :widths: 50 25 25
 

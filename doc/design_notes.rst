@@ -339,3 +339,136 @@ load then slowed the gate fall through P2 before N3 fires, and N3b
 reached VDD + 98.8 mV at the hot slow crossing. P2 was widened from
 0.15 um to 0.18 um, which put N3b at VDD + 63 mV and the whole circuit
 within VDD + 83.2 mV there.
+
+Sample lost during the conversion above mid-supply
+--------------------------------------------------
+
+With monotonic switching, in which every comparison lowers one bit of
+the side with the higher top plate, the top plates' common mode falls
+by about VDD/2 over a conversion and ends near VDD/2 less the input
+common mode. Any input common mode above VDD/2 takes a plate below vss,
+where the upper plate device (gate at vss, midpoint at VDD) conducts. At
+the fast corner in_p at VDD - 50 mV with in_n at VDD/2 converted 12 LSB
+low with the plate at -295 mV, and both inputs at VDD - 50 mV converted
+44 LSB high with the plate at -538 mV. Even within the 1.6 Vppd range
+the plates sat near 0 V for most of the conversion, and the held
+difference moved by up to 1.5 mV at 125 C.
+
+A bottom plate can only be at vss or VDD, so a top plate can never rise
+above VDD less its input, and a trial that overshoots the answer by more
+than VDD less the higher input takes the searching plate below vss. No
+binary search with those two levels avoids it. The datasheet now
+prescribes one-sided trial switching. The side with the lower input
+searches and the other side stays at VDD, so the plates stay near VDD
+less the higher input, and the deepest trial reaches VDD/2^m less the
+lower input (m = 1 unless the MSB is kept). Pairs with both inputs above
+mid-supply are still not served and stay open, see below.
+
+Rejected bit and next trial on one edge
+---------------------------------------
+
+The first conversion bench returned a rejected bit and started the next
+trial on the same logic edge. After a rejected MSB the searching plate
+rests near 0 V for a pair with its lower input at VDD/2, so a trial that
+leads the return by 40 ps takes it to about -0.3 V at the fast corner.
+The bench now returns the rejected bit over a 1 ns gate ramp and starts
+the next trial 1.2 ns later, and the datasheet makes that order a rule.
+
+Bit lines kicked past VDD by the DAC
+------------------------------------
+
+With each bit line driven by an inverter sized to its bit and fed with
+100 ps gate edges, the bit lines held at VDD were lifted 220 to 286 mV
+above VDD when the kept bits returned together at the end of a
+conversion, and the main-switch segments saw up to VDD + 262 mV from gate
+to drain at the fast corner. A held line is lifted by about the top
+plate's slew times its driver's time constant, so scaling every driver
+together does not help (50 nm to 200 nm of PMOS per unit capacitor gave
+240 to 262 mV at typical). The DAC rule now sets a minimum driver, 0.25 um
+of PMOS and 0.125 um of NMOS per unit, and gate ramps of 0.5 ns for a
+trial, 1 ns for a return and 2 ns for the final return. Every device
+then stays within VDD + 78 mV and every bit line within 80 mV of VDD.
+
+Drivers letting go of the bit lines
+-----------------------------------
+
+With those wider drivers switched off in one step as ``sampled`` fell, the
+drivers' channel charge lifted the floating bit lines to 1.47 V at the
+fast corner, and a main-switch segment saw VDD + 132 mV. The bench now
+ramps the drivers' enable with a 0.5 ns time constant, both when it
+takes the lines at the rise of ``sampled`` and when it lets go of them,
+and the datasheet asks for the same.
+
+Floating plate below -50 mV before ``sampled``
+-----------------------------------------------
+
+Between the sampling instant and the rise of ``sampled`` the top plate
+floats while the DAC still follows the input through N0. The stress
+bench read the floating plate down to -75 mV at tt, slow and fast and
+-80 mV at fs (1.32 V, -40 C, best-case passives), against the plan's
+-50 mV. With the input held, most of it is the gate fall coupling
+through N0's overlap into the floating DAC (about 21 mV per volt of gate
+fall), with 9 to 19 mV more where N4 draws Cb's charge through N1 and
+the input sags. On the full-scale tone the plate also follows the input
+until N0 opens, 8 to 12 mV/ns for 3 to 5.6 ns.
+
+A steadying capacitor of 0.31 pF on the MSB line, the widest that fits
+over the main row, brought the held-input holds to -40 to -49 mV, but
+the tone's holds stayed at -59 to -60 mV at every corner, and the SFDR
+at typical fell from 102.9 dB to 101.1 dB. A capacitor from kick_drive
+to the MSB line let the DAC's MSB swing kick kick_drive, and the device
+voltage rose to VDD + 251 mV. Neither was kept. The stress row's -100 mV
+bound on the plate holds at every corner and crossing.
+
+DAC drivers taking the floating lines
+-------------------------------------
+
+At the rise of ``sampled`` the bit lines and the top plates still float.
+When the full bit-line drivers were switched on there, the falling gate
+of each wide PMOS coupled through its gate-drain capacitance into the
+floating line, and the lines and the top plate fell by about 45 mV
+before the PMOS conducted. Added to the floating plate's own dip, the
+plate reached -97 mV at the slow corner, against the -100 mV bound of the
+device check. A slower gate ramp did not help (-93 mV with a 1 ns time
+constant, -92 mV with 1.5 ns), because the coupling is a capacitive
+division. The bench now takes the lines with an eighth of each PMOS and
+switches in the rest once the lines are at VDD, and the device check
+then read 65.8 mV at the slow corner.
+
+Inputs above mid-supply, three attempts
+---------------------------------------
+
+With both inputs above VDD/2 the first trials take the searching top
+plate below vss under any binary search with VDD and vss levels, and the
+plate switch conducts. Three attempts were made. The first was measured
+by a conversion run of the review (design review, row 21), the others
+with the conversion benches on the extracted core.
+
+1. Monotonic switching, the scheme of the first datasheet. Both inputs at
+   VDD - 50 mV converted 44 LSB high at the fast corner, with the plate at
+   -538 mV.
+2. One-sided trial switching, the scheme of the datasheet now. It serves
+   the pairs that the datasheet states, but the same pair at the fast
+   corner converts 52 LSB off, with the plate at -531 mV and the held
+   difference moved by 266 mV (conversion_high bench). The pair at
+   VDD - 50 mV and 0.35 VDD keeps its MSB, and the next trial takes the
+   plate to -134 mV.
+3. A top-plate lift. A 0.55 pF cap_cmim from each top plate to a common
+   node, driven from vss to VDD within about 1 ns of the sampling
+   instant and back in the next track, lifts both plates by about VDD/3.
+   In a first cut (a scratch cell, not part of the IP, simulated with the
+   0.31 pF steadying capacitor of the floating-plate note) the four pairs
+   of conversion_high moved the held difference by at most 0.027 mV with no
+   code error at fast and slow, and the floating plate's dip before
+   ``sampled`` shrank from -59 mV to -22 mV. It is not kept yet. It raised
+   the supply power at typical from 15.1 uW to 23.7 uW against the 25 uW
+   row. Its rise, which must end before the main switches open, lifts
+   the bit lines about 0.2 V above VDD while the main switches still
+   conduct (no device of the IP sees it, the DAC's drivers do). It also
+   shrinks the held difference at the comparator to about 0.63 of its
+   size. The lift was not run at typical, over mismatch, or through the
+   SFDR, droop and pedestal benches.
+
+The pairs above mid-supply therefore stay open in ``signoff/pending``.
+A lift whose rise follows the main switch's opening across the corners,
+with a smaller swing or a lower-power driver, is the route left.

@@ -9,7 +9,11 @@ now. Results are from the schematic with estimated wire loads, run by
 ``signoff run signoff/amethyst.toml`` unless the row names another run.
 A row whose result is still open is also listed in ``signoff/pending``.
 Rows M1 to M6 come from one review of the behavioural model and the
-datasheet against the specification, held once both were written.
+datasheet against the specification, held once both were written. Rows
+21 to 26 come from running the signed-off IP as its ADC runs it, and rows
+C1 to C6 from one review of the switching scheme that answers them,
+read against the specification and the plan before the benches were
+changed. Rows 21 onwards give results on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +288,140 @@ datasheet against the specification, held once both were written.
      - As R9.
      - droop, every corner
      - as R9
+   * - 21
+     - Monotonic switching lowers the top plates' common mode by about
+       VDD/2, so any input common mode above VDD/2 takes a plate below
+       vss and the plate switch conducts. At the fast corner in_p at
+       VDD - 50 mV with in_n at VDD/2 converted 12 LSB low (plate
+       -295 mV), and both inputs at VDD - 50 mV 44 LSB high (plate
+       -538 mV).
+     - serious
+     - The datasheet prescribes one-sided trial switching, which keeps
+       the plates near VDD less the higher input and serves the pairs
+       that it states (the 1.6 Vppd range and pseudo-differential use
+       among them). Pairs with both inputs above VDD/2 are still lost.
+     - conversion and conversion_high, every corner
+     - met for the served pairs (held difference moved by at most
+       0.404 mV, code error at most 1 LSB); open for pairs
+       above mid-supply, 265.0 mV at fast, listed in
+       ``signoff/pending``
+   * - 22
+     - Within the 1.6 Vppd range at fast the plates sat near 0 V through
+       most of a monotonic conversion, and the held difference moved by
+       up to 1.5 mV, while the droop row (plates high) read 0.027 mV.
+     - serious
+     - One-sided trial switching keeps the non-searching plate at VDD
+       less the higher input for the whole conversion. The conversion
+       bench reads the held difference before and after each conversion.
+     - conversion, every corner (row conversion_held)
+     - met: at most 0.404 mV at fast, on the pseudo-differential
+       pair at VDD - 50 mV
+   * - 23
+     - With a 10 um PMOS returning the MSB the held bit lines were kicked
+       to 1.67 V and N0_6 saw VDD + 326 mV from gate to drain at fast.
+       The datasheet gave no driver rule.
+     - serious
+     - The datasheet states the driver rule: a minimum strength per unit
+       and minimum gate ramps for each kind of move. The conversion
+       bench drives every bit line at that limit, the weakest holding
+       with the fastest ramps, and checks every device.
+     - conversion, device check, every corner (row conversion_stress)
+     - met: 74.7 / 65.8 / 73.5 mV at tt, slow and fast; bit
+       lines at most 71 mV above VDD. The stress bench keeps the
+       PMOS resets of the other rows' DAC.
+   * - 24
+     - Between the sampling instant and ``sampled`` the floating plate
+       dipped to -83 mV at fs and -86 mV at fast with three times the
+       bench's source resistance, against the plan's -50 mV bound.
+     - minor
+     - Not met. The stress bench now prints the floating plate's minimum
+       (float_plate_min_v). With the input held the dip is the gate fall
+       through N0's overlap and the charge that N4 draws through N1; on
+       the full-scale tone the plate also follows the input until N0
+       opens (8 to 12 mV/ns for 3 to 5.6 ns), which alone gives 23 to
+       40 mV. A steadying capacitor of 0.31 pF, the largest that fits
+       over the main row, brought the held-input holds within -50 mV but
+       left the tone at -59 mV at every corner and cost 1.8 dB of SFDR,
+       so it was not kept. Meeting the bound needs N0 to open sooner
+       (row 19) or the plates lifted at the sampling instant.
+     - stress at tt, slow, fast, sf and fs (``make crossings`` adds sf
+       and fs)
+     - open: -76.5, -74.9 and -75.0 mV at tt, slow and fast, -78.3 mV at sf and -80.2 mV at fs; the stress row's -100 mV bound holds
+   * - 25
+     - No source- or drain-to-bulk junction was checked. P2's drain sat
+       0.35 V above its well at hold start at fast, 0.45 V at fs, and the
+       start-up PMOS was 0.14 V forward on a ramp.
+     - minor
+     - scripts/stress.py prints the worst forward junction of every
+       device and well (junction_mv) with its five worst items, in every
+       bench that runs it.
+     - stress, startup, startup_held, conversion, every corner
+     - recorded: stress 356.8, 316.3 and 347.7 mV at tt, slow and fast (P2 at hold start), startup_held 327.9, 426.0 and 324.9 mV (the start-up PMOS on the ramp at slow), conversion 342.9, 299.7 and 338.1 mV
+   * - 26
+     - The datasheet described the DAC as 256 units of 3.9 fF, while the
+       benches build each bit as one square cap_cmim, so the MSB is
+       127.5 of 256 units.
+     - minor
+     - The datasheet lists each bit's cap_cmim, its capacitance and its
+       parasitic, and says which DAC drivers each bench uses.
+     - datasheet
+     - documented
+   * - C1
+     - The first statement of the served pairs (lower input at most
+       VDD/2) missed that a kept MSB makes the next trial overshoot by up
+       to VDD/4: 0.655 V and 1.32 V at 1.32 V put the plate at -319 mV,
+       and the pair VDD/2 and VDD sits on that edge.
+     - serious
+     - The datasheet states the deepest trial as VDD/2\ :sup:`m` less the
+       lower input and gives two sufficient conditions, with both inputs
+       at most VDD - 50 mV. conversion_high adds VDD - 50 mV with
+       0.35 VDD, which keeps its MSB.
+     - conversion_high, every corner
+     - confirmed: that pair put the plate at -133 mV at fast; open
+       with the other pairs above mid-supply
+   * - C2
+     - A rejected bit's return and the next trial on one logic edge is a
+       knife edge: a trial 40 ps early took the plate to -311 mV at fast,
+       and a return 40 ps early lifted held lines to VDD + 255 mV.
+     - serious
+     - A rejected bit returns over a 1 ns gate ramp and the next trial
+       starts 1.2 ns later, a rule of the datasheet.
+     - conversion, every corner
+     - met: lowest plate -23.6 mV
+   * - C3
+     - The final return lifts the searching plate by up to 1.28 V and
+       kicked the held bit lines to VDD + 487 mV with 50 ps edges.
+     - serious
+     - The final return ramps the drivers' gates over 2 ns, and the
+       lines are taken and let go with a 0.5 ns time constant.
+     - conversion, every corner
+     - met: as row 23
+   * - C4
+     - With the pair VDD/2 and VDD one plate sits at 0 V through the
+       whole hold, and the plate switch's leakage at 125 C moves the held
+       difference by about 0.22 mV per um of its upper device.
+     - serious
+     - The served pairs keep both inputs at most VDD - 50 mV.
+     - conversion at fast, pair VDD - 50 mV and VDD/2
+     - met: 0.404 mV
+   * - C5
+     - The conversion bench stopped short of the failing cases, with no
+       skew, no comparator offset and DC inputs only.
+     - minor
+     - conversion_high holds the pair of C1. The return lead of 1.2 ns
+       removes the skew case. The bench's comparator has an offset of
+       1/20 LSB, which breaks exact ties; a 10 mV offset was not run. An
+       input step at the rise of ``sampled`` is covered by the droop
+       bench, not by the conversion bench.
+     - conversion and conversion_high
+     - partly covered, as stated
+   * - C6
+     - Calling the pairs above mid-supply out of reach needs three
+       recorded attempts.
+     - minor
+     - The design notes record three attempts for those pairs.
+     - design notes
+     - recorded
    * - M1
      - At the fast corner the model's SFDR at 4.84 MHz is 12.2 dB above
        the transistors' (109.91 against 97.71 dB), so the datasheet's

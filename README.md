@@ -48,6 +48,9 @@ Every bench simulates the drawn core extracted, with the clock generator, the le
 | The same from time zero of a 10 us ramp, clock running | at most 100 mV | 57.0 mV | 56.7 mV | 63.3 mV | extracted |
 | The same, clock held low through the ramp | at most 100 mV | 57.6 mV | 52.6 mV | 63.9 mV | extracted |
 | Late track phases on the ramp, clock running / held | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
+| Held difference change over a conversion, served pairs (own row) | at most 2 mV | 0.065 mV | 0.059 mV | 0.404 mV | extracted, conversion bench |
+| Device voltage less VDD during those conversions (own row) | at most 100 mV | 74.7 mV | 65.8 mV | 73.5 mV | extracted, conversion bench |
+| Held difference change, both inputs above VDD/2 (own row, open) | at most 2 mV | 123.5 mV | 39.1 mV | 265.0 mV | extracted, conversion_high bench |
 | Supply power | at most 25 uW, typical | 15.0 uW | 12.1 uW | 20.9 uW | extracted |
 | Model SFDR less transistor SFDR | at most 3 dB, typical | 2.85 dB (model 100.07 dB) | | | model against the extracted core |
 
@@ -57,8 +60,12 @@ Other figures of the same runs:
 |---|---|---|---|
 | N0 open after the sampling instant (stress bench) | 3.57 ns | 5.52 ns | 2.88 ns |
 | `sampled` after the clock falls (droop bench) | 5.90 ns | 9.48 ns | 4.30 ns |
+| Code error of the served pairs against the same DAC with ideal switches (conversion bench) | 0 LSB | 0 LSB | 1 LSB |
+| Lowest top plate during those conversions | -7.9 mV | -23.6 mV | -6.3 mV |
+| Floating plate's lowest voltage before `sampled` rises (stress bench) | -76.5 mV | -74.9 mV | -75.0 mV |
+| Worst forward junction (stress bench, P2's drain against its well at hold start) | 356.8 mV | 316.3 mV | 347.7 mV |
 
-N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 1ee9294, with an empty HOME) took 1614 s, 26.9 minutes, on this machine beside one other simulation, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. No row is open, so `signoff/pending` is empty.
+N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 1ee9294, with an empty HOME) took 1614 s, 26.9 minutes, on this machine beside one other simulation, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. `signoff/pending` lists the two conversion rows of the pairs above mid-supply, which the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN, with every specification row met.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
@@ -95,21 +102,25 @@ You need ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Pytho
 | sampled | output | high once both main switches are off, until the plate switches have closed after the clock rises |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
-The DAC must follow these rules, or its plates are pushed below vss:
+The DAC must follow these rules, or its plates are pushed below vss or its bit lines past VDD (the datasheet's Conversion section gives them in full):
 
 - Switch a bottom plate only while `sampled` is high.
 - Drive every bottom plate to VDD first once `sampled` rises, never to vss first.
+- Convert with one-sided trial switching: the side with the higher top plate tries its bits from VDD to vss while the other side stays at VDD, and a rejected bit returns at least 1.2 ns before the next trial. Monotonic switching loses the sample for any input common mode above VDD/2.
+- Hold every bit line at least as stiffly as an inverter with 0.25 um of PMOS and 0.125 um of NMOS per 3.9 fF unit, and ramp the drivers' gates over at least 0.5 ns for a trial, 1 ns for a return and 2 ns for the final return, and with a 0.5 ns time constant when the lines are taken and let go. Take the floating lines with at most an eighth of each driver's PMOS and switch in the rest once they are at VDD.
 - Return every bottom plate to VDD before the clock rises, and hold it there until `sampled` falls.
-- Change the input (for example a multiplexer step) only while `sampled` is high.
+- Never change the input between the falling clock edge and the rise of `sampled`.
 
-The bits' capacitors are 128, 64, 32, 16, 8, 4, 2, 1 and 1 units of 3.9 fF. Each main-switch segment is sized with its bit down to a floor of 0.18 um.
+The scheme serves every pair with both inputs at most VDD - 50 mV whose common mode is at most VDD/2, or whose lower input is at most VDD/2 with a difference below VDD/2. That includes the 1.6 Vppd range and pseudo-differential use (one input at VDD/2). Pairs with both inputs above VDD/2 are not served yet and stand in `signoff/pending`.
+
+Each bit of the DAC is one square cap_cmim, 503 fF for the MSB down to 4.2 fF for bit 0 and the dummy unit at typical, 1.01 pF in all. Each main-switch segment is sized with its bit down to a floor of 0.18 um.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `amethyst_sampler` |
-| `benches/` | one ngspice deck per row of the specification, the noise and clock generator benches, and the shared harness with the DAC model |
+| `benches/` | one ngspice deck per row of the specification, the noise and clock generator benches, the shared harness with the DAC model, and the conversion benches with their DAC drivers, ideal comparator and SAR logic |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench and its record testbench (see `doc/model.rst`) |
 | `scripts/` | the measurements that the decks hand their records to |
 | `tests/` | tests of those measurements, with their inputs in `tests/cases/` |
