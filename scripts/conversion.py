@@ -96,6 +96,8 @@ def measure(folder, arguments):
                 f"{trial_start * 1e9:.3f} ns, in the hold from {fall * 1e9:.3f} to {rise * 1e9:.3f} ns"
             )
         within = (time >= trial_start) & (time <= rise)
+        if not numpy.any(within):
+            raise table.MeasureError(f"{what}: no time point between the first trial and the clock rise")
         if numpy.any(columns["sampled"][within] < half[within]):
             raise table.MeasureError(f"{what}: sampled fell during the conversion")
 
@@ -129,11 +131,8 @@ def measure(folder, arguments):
         after_mv = (at("plate_p", after) - at("plate_n", after)) * 1e3
 
         # Find the plate range and the bit-line kick from the first trial
-        window = (time >= trial_start) & (time <= rise)
-        if not numpy.any(window):
-            raise table.MeasureError(f"{what}: no time point between the first trial and the clock rise")
-        plates = numpy.concatenate([columns["plate_p"][window], columns["plate_n"][window]])
-        kicks = numpy.array([columns[name][window] - columns["vdd"][window] for name in LINES])
+        plates = numpy.concatenate([columns["plate_p"][within], columns["plate_n"][within]])
+        kicks = numpy.array([columns[name][within] - columns["vdd"][within] for name in LINES])
         line, point = numpy.unravel_index(numpy.argmax(kicks), kicks.shape)
 
         result = {
@@ -150,7 +149,7 @@ def measure(folder, arguments):
             "change_mv": after_mv - before_mv,
             "kick_mv": kicks[line, point] * 1e3,
             "kick_line": LINES[line],
-            "kick_time": time[window][point],
+            "kick_time": time[within][point],
         }
         results.append(result)
         table.log(
