@@ -1,4 +1,4 @@
-Conversion of input pairs above mid-supply, which the switching scheme does not serve
+Conversion of input pairs that the switching scheme does not serve
 .param cases=4
 .include benches/conversion_harness.spice
 .include cells/amethyst_sampler.spice

@@ -259,8 +259,8 @@ pair with both inputs at most VDD - 50 mV that meets either condition:
 
 The 50 mV below VDD keeps the non-searching plate far enough above vss
 that the plate switch's leakage at 125 C moves the held difference by
-less than 0.5 mV over a conversion. Pairs with both inputs above VDD/2
-are not served, see below.
+less than 0.5 mV over a conversion. Other pairs, those with both inputs
+above VDD/2 among them, are not served, see below.
 
 Drive every bit line so that no device of the IP sees more than VDD +
 100 mV while your DAC switches. A bit line that moves lifts or lowers
@@ -293,9 +293,10 @@ lines, and with them the floating top plate, about 45 mV down at the
 slow corner. A driver that switches in one step, even at this strength,
 also lets go of the lines with enough channel charge to lift them past
 VDD + 100 mV. With these drivers the MSB line falls in about 0.15 ns
-(10-90 %) in a trial and rises in 0.25 to 0.73 ns over the corners. Never change the
-input between the falling clock edge and the rise of ``sampled``. A
-multiplexer step is best made as ``sampled`` rises.
+(10-90 %) in a trial and rises in 0.25 to 0.73 ns over the corners.
+
+Never change the input between the falling clock edge and the rise of
+``sampled``. A multiplexer step is best made as ``sampled`` rises.
 
 .. list-table:: Conversion of the served pairs (extracted core)
    :header-rows: 1
@@ -332,12 +333,13 @@ final return, with every bottom plate at VDD. The code error of 1 LSB at
 the fast corner is the pair at VDD - 50 mV and VDD/2, whose
 non-searching plate rests at 50 mV for the whole conversion.
 
-Input pairs with both inputs above VDD/2 take the searching plate below
-vss in the first trials, and the sample is lost. The conversion_high
-bench converts four such pairs. At the fast corner both inputs at VDD -
-50 mV convert 52 LSB off, with the plate at -530 mV and the
-held difference moved by 265.0 mV. These pairs are listed as open in
-``signoff/pending``.
+The pairs that the scheme does not serve take the searching plate below
+vss in one of their trials, and the sample is lost. The conversion_high
+bench converts four of them: both inputs at VDD - 50 mV, VDD - 50 mV with
+0.75 VDD, both at 0.75 VDD, and VDD - 50 mV with 0.35 VDD, which keeps
+its MSB. At the fast corner both inputs at VDD - 50 mV convert 52 LSB
+off, with the plate at -530 mV and the held difference moved by
+265.0 mV. These pairs are listed as open in ``signoff/pending``.
 
 Performance
 -----------

@@ -299,7 +299,8 @@ changed. Rows 21 onwards give results on the extracted core.
      - The datasheet prescribes one-sided trial switching, which keeps
        the plates near VDD less the higher input and serves the pairs
        that it states (the 1.6 Vppd range and pseudo-differential use
-       among them). Pairs with both inputs above VDD/2 are still lost.
+       among them). Other pairs, most with both inputs above VDD/2, are
+       still lost.
      - conversion and conversion_high, every corner
      - met for the served pairs (held difference moved by at most
        0.404 mV, code error at most 1 LSB); open for pairs

@@ -50,7 +50,7 @@ Every bench simulates the drawn core extracted, with the clock generator, the le
 | Late track phases on the ramp, clock running / held | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
 | Held difference change over a conversion, served pairs (own row) | at most 2 mV | 0.065 mV | 0.059 mV | 0.404 mV | extracted, conversion bench |
 | Device voltage less VDD during those conversions (own row) | at most 100 mV | 74.7 mV | 65.8 mV | 73.5 mV | extracted, conversion bench |
-| Held difference change, both inputs above VDD/2 (own row, open) | at most 2 mV | 123.5 mV | 39.1 mV | 265.0 mV | extracted, conversion_high bench |
+| Held difference change, pairs the scheme does not serve (own row, open) | at most 2 mV | 123.5 mV | 39.1 mV | 265.0 mV | extracted, conversion_high bench |
 | Supply power | at most 25 uW, typical | 15.0 uW | 12.1 uW | 20.9 uW | extracted |
 | Model SFDR less transistor SFDR | at most 3 dB, typical | 2.85 dB (model 100.07 dB) | | | model against the extracted core |
 
@@ -65,7 +65,7 @@ Other figures of the same runs:
 | Floating plate's lowest voltage before `sampled` rises (stress bench) | -76.5 mV | -74.9 mV | -75.0 mV |
 | Worst forward junction (stress bench, P2's drain against its well at hold start) | 356.8 mV | 316.3 mV | 347.7 mV |
 
-N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 1ee9294, with an empty HOME) took 1614 s, 26.9 minutes, on this machine beside one other simulation, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. `signoff/pending` lists the two conversion rows of the pairs above mid-supply, which the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN, with every specification row met.
+N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 1ee9294, with an empty HOME) took 1614 s, 26.9 minutes, on this machine beside one other simulation, and both configurations ended in SIGNOFF PASS. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. `signoff/pending` lists the two conversion rows of the pairs that the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN, with every specification row met.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
@@ -111,7 +111,7 @@ The DAC must follow these rules, or its plates are pushed below vss or its bit l
 - Return every bottom plate to VDD before the clock rises, and hold it there until `sampled` falls.
 - Never change the input between the falling clock edge and the rise of `sampled`.
 
-The scheme serves every pair with both inputs at most VDD - 50 mV whose common mode is at most VDD/2, or whose lower input is at most VDD/2 with a difference below VDD/2. That includes the 1.6 Vppd range and pseudo-differential use (one input at VDD/2). Pairs with both inputs above VDD/2 are not served yet and stand in `signoff/pending`.
+The scheme serves every pair with both inputs at most VDD - 50 mV whose common mode is at most VDD/2, or whose lower input is at most VDD/2 with a difference below VDD/2. That includes the 1.6 Vppd range and pseudo-differential use (one input at VDD/2). Other pairs, those with both inputs above VDD/2 among them, are not served yet and stand in `signoff/pending`.
 
 Each bit of the DAC is one square cap_cmim, 503 fF for the MSB down to 4.2 fF for bit 0 and the dummy unit at typical, 1.01 pF in all. Each main-switch segment is sized with its bit down to a floor of 0.18 um.
 
