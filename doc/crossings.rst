@@ -87,14 +87,17 @@ design notes, "Crossings of the ranges"): slow_hot at VDD + 119 mV (N3b
 at the start of hold) and slow_best_passives at VDD + 100.2 mV (the
 plate switch's midpoint at the start of track).
 
-The two crossings of the process itself, sf and fs, were added later
-and run on the same circuit as the other five (``signoff sim`` of the
-crossings configuration at those two corners). The stress bench there
-also prints the floating plate's lowest voltage between the sampling
-instant and ``sampled``, -78.3 mV at sf and -80.2 mV at fs, below the
-plan's -50 mV bound (see the design review, row 24), and the worst
-forward junction, 396.9 mV at sf and 449.7 mV at fs (P2's drain against
-its well at the start of hold, row 25).
+The two crossings of the process itself, sf and fs, were added later.
+All seven were then run on the same circuit (``signoff sim`` of the
+crossings configuration, the five earlier ones again, with the same
+figures as before). The stress bench now also prints the floating
+plate's lowest voltage between the sampling instant and ``sampled``, and
+the worst forward junction. The floating plate stays below the plan's
+-50 mV bound at every crossing, from -70.1 mV at fast_hot_low to
+-81.8 mV at slow_hot (see the design review, row 24). The worst junction
+is P2's drain against its well at the start of hold, 449.7 mV at fs in
+the stress bench, and the start-up PMOS on the ramp, 427.1 mV at
+slow_best_passives in the start-up bench with the clock held (row 25).
 
 The track resistance first reached 344.9 ohm at slow_hot, against the
 300 ohm that the specification sets at the slow corner and -40 C. Every
