@@ -12,6 +12,8 @@
 .param strobe_lead=0.3n
 .param strobe_width=200p
 .param logic_edge=100p
+.param conversion_end={first_trial+8*bit_time}
+.param replica_delay=1n
 
 * Edges of the driver gates, the DAC rule at its limit
 * A rejected bit returns to VDD before the next trial starts, and every
@@ -22,8 +24,6 @@
 .param return_lead=1.2n
 .param final_edge=2n
 .param enable_tau=0.5n
-.param conversion_end={first_trial+8*bit_time}
-.param replica_delay=1n
 
 * Comparator offset of 1/20 LSB in both converters
 * Several cases sit exactly on a code threshold, where the replica would
