@@ -113,7 +113,10 @@ deck (1.6 Vppd at 4.84375 MHz, 64 coherent samples) at typical for the
 nominal circuit and ten fixed-seed mismatch samples, on the committed
 circuit with the drawn core extracted. The harmonic levels were read from
 the same records with
-``python3 scripts/sfdr.py --dir build/mismatch/out/spec/sfdr/RUN``.
+``python3 scripts/sfdr.py --dir build/mismatch/out/spec/sfdr/RUN``. The
+run was repeated once the conversion benches and the junction check were
+added, on the same circuit, and gave the same SFDR for the nominal
+circuit and every sample (102.60 dB to 103.24 dB).
 
 .. list-table::
    :header-rows: 1
