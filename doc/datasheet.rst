@@ -296,7 +296,11 @@ VDD + 100 mV. With these drivers the MSB line falls in about 0.15 ns
 (10-90 %) in a trial and rises in 0.25 to 0.73 ns over the corners.
 
 Never change the input between the falling clock edge and the rise of
-``sampled``. A multiplexer step is best made as ``sampled`` rises.
+``sampled``. A multiplexer step is best made as ``sampled`` rises. A
+full-range step that starts as the clock falls loses the sample: the main
+switches are still on, the floating top plate follows the falling input
+to about -0.6 V, and the held difference moves by 414 to 459 mV (droop_edge
+bench at tt, slow and fast, extracted core).
 
 .. list-table:: Conversion of the served pairs (extracted core)
    :header-rows: 1
@@ -399,6 +403,18 @@ with estimated wire loads.
      - 77.6
      - 77.1
      - 77.9
+     - extracted
+   * - The held difference's change with the 1.6 Vppd step starting on the clock's fall (mV), not met
+     - at most 2, fast
+     - 413.6
+     - 413.2
+     - 458.5
+     - extracted
+   * - Device voltage less VDD in that run, plate below vss included (mV), not met
+     - at most 100
+     - 607.6
+     - 593.1
+     - 560.1
      - extracted
    * - The same on a 10 us supply ramp, clock running / held low (mV)
      - at most 100

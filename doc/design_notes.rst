@@ -472,3 +472,132 @@ with the conversion benches on the extracted core.
 The pairs above mid-supply therefore stay open in ``signoff/pending``.
 A lift whose rise follows the main switch's opening across the corners,
 with a smaller swing or a lower-power driver, is the route left.
+
+Sample lost with the input step on the clock's fall
+---------------------------------------------------
+
+With the 1.6 Vppd step starting as the clock pin falls through VDD/2
+(1 ns edge, droop_edge bench), the held difference 100 ns later moved by
+413.6, 413.2 and 458.5 mV at tt, slow and fast on the extracted core,
+against 2 mV, and the falling side's top plate reached -0.61, -0.59 and
+-0.56 V. The plate switches open 0.17 to 0.34 ns after the clock's fall,
+but N0 opens 2.3 to 5.5 ns after them. Until then the bit lines follow
+the falling input and the floating top plate follows the bit lines,
+until the plate switch's upper device (gate at vss) conducts, its drain
+junction forward-biases and its midpoint is dragged below vss, so that
+the midpoint PMOS sees up to VDD + 0.56 V. The droop bench of the
+specification's row steps the input only once ``sampled`` is high, which
+is why it read 0.027 mV.
+
+Two delays set what any mend can reach, so both were bounded first. In
+a scratch copy of the cells, ideal switches pulled every plate gate and
+both main gates to vss at fixed delays after the clock pin's fall, with
+the input step and the rest of the circuit unchanged (fast corner,
+schematic core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Plate gates to vss after the pin's fall
+     - Main gates to vss after the pin's fall
+     - Held difference moved
+     - Lowest plate
+   * - 0 ps
+     - 0 ps
+     - 0.001 mV
+     - -136 mV
+   * - 0 ps
+     - 75 ps
+     - 1.74 mV
+     - -118 mV
+   * - 15 ps
+     - 65 ps
+     - 1.72 mV
+     - -118 mV
+   * - 25 ps
+     - 75 ps
+     - 2.57 mV
+     - -124 mV
+   * - 0 ps
+     - 150 ps
+     - 5.41 mV
+     - -165 mV
+   * - 50 ps
+     - 150 ps
+     - 8.80 mV
+     - -166 mV
+   * - 0 ps
+     - 300 ps
+     - 18.59 mV
+     - -276 mV
+
+The input moves before the plate switch opens, and the bit lines follow
+it with the track time constant, so the sampled value itself changes with
+the square of the plate switch's delay. After that the plate follows the
+input until N0 is off. Meeting 2 mV therefore needs the plate switch off
+within about 20 ps of the clock pin's fall and N0 off within about 70 ps
+of it at the fast corner. Even the instantaneous gate fall of the bound
+pulls the floating DAC, and with it the plate, below -100 mV through
+N0's overlap capacitance.
+
+Three attempts were made in scratch copies of the cells, each measured
+with the droop_edge bench. None is part of the IP.
+
+1. A faster sampling edge. early_b was driven through one 7 um PMOS
+   gated by the clock from a 96 fF reservoir instead of two PMOS in
+   series, the plate driver's pull-down was doubled and its pull-ups
+   made smaller, and the timer clear moved to a copy of early_b. The
+   clock pin's fall to plate_gate at 0.3 V went from 235, 339 and 541 ps
+   to 59, 86 and 141 ps at fast, tt and slow, with every other check
+   within its limit (stress 82.2, 80.7 and 77.9 mV, power 16.7 uW,
+   SFDR 102.89 dB at tt, drawn core). The held difference then moved by
+   424.1, 352.2 and 304.5 mV at fast, tt and slow, and the plate fell
+   further (-0.573 V at fast), because it floats earlier and follows the
+   input longer before N0 opens. Past about 55 ps the edge is set by the
+   clock pin's own fall (about 65 ps, 10 to 90 %) and by the two
+   inversions that the port order needs.
+2. A gate release at the sampling edge. Two inverters on early_b (a new
+   core port) drove an NMOS and a PMOS that tie the N3/N3b midpoint to
+   boot_bottom from the sampling edge, so N3b empties the gate into
+   boot_bottom while N1 still holds it at the input, and N3b sees at most
+   VDD. N3b grew to 6 um by 0.3 um, a narrow N5b lowered boot_bottom
+   below a falling input, and Cbottom grew to 80 fF. On the schematic
+   core N0 opened 0.29, 0.45 and 0.64 ns after the plate gate fell on the
+   falling side at fast, tt and slow (2.3 ns on the rising side at slow),
+   the held difference moved by 107.2, 169.4 and 303.7 mV, and the plate
+   still reached -0.30, -0.43 and -0.57 V. Every device other than the
+   plates stayed within VDD + 97 mV, and stress, start-up, power
+   (14.3 uW), SFDR (106.9 dB at tt) and resistance (217 ohm, ratio 1.39
+   at slow) held. N3b, with its gate at VDD, conducts only once the
+   midpoint is below about VDD - Vtn, which the input itself holds it
+   above at the start of the step. A stronger pull on boot_bottom put
+   VDD + 235 mV on N1 and N2 with the input held near VDD, and the release
+   edge's channel charge lifted the midpoint to VDD + 249 mV until a PMOS
+   in parallel took it off.
+3. A gate drop at the sampling edge. A node ``drop`` in the core, pulled
+   low from early_b (a new core port) by a 4 um NMOS with the plate gates
+   and lifted again only after kick_drive falls, drives a 20 fF cap_cmim
+   onto each main gate, and the midpoint capacitor (9 fF) returns to it,
+   so the gate and the N3/N3b midpoint fall together and N3b conducts at
+   once. An inverter of ``drop`` then turns on a 1 um NMOS from the
+   midpoint to vss (cut off by a 1.5 um NMOS gated by track) and a 1 um
+   NMOS that lowers boot_bottom, so that boot_top follows the gate within
+   VDD + 100 mV for P2 and the start-up PMOS. Cb grew to 1.2 pF to keep
+   the gate drive with the added load. With the clock generator and plate
+   drivers of attempt 1, on the schematic core, the held difference moved
+   by 6.84, 8.88 and 18.93 mV at fast, tt and slow, and every device
+   stayed within VDD + 75 mV at fast, but the falling side's plate still
+   reached -130, -131 and -141 mV, which the device check counts as
+   excess. The drop alone, with today's sampling edge, left the plate
+   at -152, -196 and -296 mV, because the plate switch opened 0.23 to
+   0.52 ns after the clock's fall.
+
+The third attempt is the best so far, and it follows the bound above:
+the plate still falls by about 40 mV after the plate switch opens and
+by the input's move before it. Closing the rest needs the plate switch
+off within about 20 ps of the clock pin's fall, which two inversions
+from the pin did not reach (about 55 ps at fast), and N0 off within
+about 70 ps. None of the attempts is in the IP, which still needs the
+input held from the clock's fall until ``sampled`` rises. Both rows stand
+open in ``signoff/pending``.

@@ -13,7 +13,8 @@ datasheet against the specification, held once both were written. Rows
 21 to 26 come from running the signed-off IP as its ADC runs it, and rows
 C1 to C6 from one review of the switching scheme that answers them,
 read against the specification and the plan before the benches were
-changed. Rows 21 onwards give results on the extracted core.
+changed. Row E1 comes from running the input step on the clock's fall.
+Rows 21 onwards give results on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -486,3 +487,11 @@ changed. Rows 21 onwards give results on the extracted core.
        datasheet gives the crossings under its ranges.
      - ``make crossings``, slow_hot
      - met: 284.4 ohm at slow_hot, 235.5 ohm at slow (extracted core)
+   * - E1
+     - A full-range step on the clock's fall reaches the floating plates
+       before N0 opens.
+     - serious
+     - Open. A mend needs the plate switch off within 20 ps, N0 within
+       70 ps.
+     - droop_edge, every corner
+     - 458.5 mV at fast, plate -0.61 V (extracted core)
