@@ -1,9 +1,12 @@
 Corners, crossings and mismatch
 ===============================
 
-The specification's rows hold at three corners: typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
-1.32 V, 125 C, best-case passives). This page records two runs made
+The specification's rows hold at three corners, as their benches run
+them: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case
+passives) and fast (ff, 1.32 V, 125 C, best-case passives). With the
+input stepping on the clock's fall, the droop and device-voltage rows
+fail at all three (droop_edge bench, see the datasheet's performance
+table). This page records two runs made
 outside CI that reach further: each block's shortest bench at the
 crossings of the ranges, and the SFDR deck over mismatch. Both simulate
 the drawn core extracted, with the other blocks as schematics.

@@ -679,12 +679,13 @@ record is set by the noise rather than by these spurs.
 Across the ranges
 -----------------
 
-The rows hold at the three corners above. The shortest bench of each
+The rows hold at the three corners above, except the two of the input
+step on the clock's fall. The shortest bench of each
 block was also run at seven crossings of the ranges (``make
 crossings``): ss at 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and
 -40 C, each process with the other extreme of the passives, and sf and
 fs at 1.32 V, -40 C with best-case passives. Every block works at each
-of them, and every row that the benches measure holds there.
+of them, and every row that those benches measure holds there.
 
 .. list-table:: Worst figures over the seven crossings (extracted)
    :header-rows: 1
