@@ -550,8 +550,8 @@ with the droop_edge bench. None is part of the IP.
    made smaller, and the timer clear moved to a copy of early_b. The
    clock pin's fall to plate_gate at 0.3 V went from 235, 339 and 541 ps
    to 59, 86 and 141 ps at fast, tt and slow, with every other check
-   within its limit (stress 82.2, 80.7 and 77.9 mV, power 16.7 uW,
-   SFDR 102.89 dB at tt, drawn core). The held difference then moved by
+   within its limit (stress 82.2, 80.7 and 77.9 mV at tt, slow and fast,
+   power 16.7 uW and SFDR 102.89 dB at tt, drawn core). The held difference then moved by
    424.1, 352.2 and 304.5 mV at fast, tt and slow, and the plate fell
    further (-0.573 V at fast), because it floats earlier and follows the
    input longer before N0 opens. Past about 55 ps the edge is set by the
