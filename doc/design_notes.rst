@@ -593,9 +593,9 @@ with the droop_edge bench. None is part of the IP.
    at -152, -196 and -296 mV, because the plate switch opened 0.23 to
    0.52 ns after the clock's fall.
 
-The third attempt is the best so far, and it follows the bound above:
-the plate still falls by about 40 mV after the plate switch opens and
-by the input's move before it. Closing the rest needs the plate switch
+The third attempt is the best so far, and it lands where the bound
+above puts a plate switch that opens about 55 ps after the clock's fall:
+a few millivolts at fast, with the plate below -100 mV. Closing the rest needs the plate switch
 off within about 20 ps of the clock pin's fall, which two inversions
 from the pin did not reach (about 55 ps at fast), and N0 off within
 about 70 ps. None of the attempts is in the IP, which still needs the
