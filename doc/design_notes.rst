@@ -480,8 +480,8 @@ With the 1.6 Vppd step starting as the clock pin falls through VDD/2
 (1 ns edge, droop_edge bench), the held difference 100 ns later moved by
 413.6, 413.2 and 458.5 mV at tt, slow and fast on the extracted core,
 against 2 mV, and the falling side's top plate reached -0.61, -0.59 and
--0.56 V. The plate switches open 0.17 to 0.34 ns after the clock's fall,
-but N0 opens 2.3 to 5.5 ns after them. Until then the bit lines follow
+-0.56 V. The plate gates fall below 0.3 V 0.24 to 0.54 ns after the clock
+pin's fall, but N0 opens 2.3 to 5.5 ns after the plate switches. Until then the bit lines follow
 the falling input and the floating top plate follows the bit lines,
 until the plate switch's upper device (gate at vss) conducts, its drain
 junction forward-biases and its midpoint is dragged below vss, so that
@@ -551,8 +551,9 @@ with the droop_edge bench. None is part of the IP.
    clock pin's fall to plate_gate at 0.3 V went from 235, 339 and 541 ps
    to 59, 86 and 141 ps at fast, tt and slow, with every other check
    within its limit (stress 82.2, 80.7 and 77.9 mV at tt, slow and fast,
-   power 16.7 uW and SFDR 102.89 dB at tt, drawn core). The held difference then moved by
-   424.1, 352.2 and 304.5 mV at fast, tt and slow, and the plate fell
+   power 16.7 uW and SFDR 102.89 dB at tt, all on the drawn core). The
+   held difference then moved by 424.1, 352.2 and 304.5 mV at fast, tt
+   and slow on the drawn core, and the plate fell
    further (-0.573 V at fast), because it floats earlier and follows the
    input longer before N0 opens. Past about 55 ps the edge is set by the
    clock pin's own fall (about 65 ps, 10 to 90 %) and by the two
@@ -595,9 +596,9 @@ with the droop_edge bench. None is part of the IP.
 
 The third attempt is the best so far, and it lands where the bound
 above puts a plate switch that opens about 55 ps after the clock's fall:
-a few millivolts at fast, with the plate below -100 mV. Closing the rest needs the plate switch
-off within about 20 ps of the clock pin's fall, which two inversions
-from the pin did not reach (about 55 ps at fast), and N0 off within
-about 70 ps. None of the attempts is in the IP, which still needs the
+a few millivolts at fast, with the plate below -100 mV. Closing the
+rest needs the plate switch off within about 20 ps of the clock pin's
+fall, which two inversions from the pin did not reach (about 55 ps at
+fast), and N0 off within about 70 ps. None of the attempts is in the IP, which still needs the
 input held from the clock's fall until ``sampled`` rises. Both rows stand
 open in ``signoff/pending``.

@@ -494,4 +494,4 @@ Rows 21 onwards give results on the extracted core.
      - Open. A mend needs the plate switch off within 20 ps, N0 within
        70 ps.
      - droop_edge, every corner
-     - 458.5 mV at fast, plate -0.61 V (extracted core)
+     - 458.5 mV and plate -0.56 V at fast (extracted core)

@@ -67,7 +67,7 @@ Other figures of the same runs:
 | Floating plate's lowest voltage before `sampled` rises (stress bench) | -76.5 mV | -74.9 mV | -75.0 mV |
 | Worst forward junction (stress bench, P2's drain against its well at hold start) | 356.8 mV | 316.3 mV | 347.7 mV |
 
-N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 24ce08d, with an empty HOME) took 1837 s, 30.6 minutes, on this machine while other simulations ran beside it: 144 s of measurement tests, 1504 s for the rows of `signoff/amethyst.toml` and 91 s for its faults, and about a minute and a half for `signoff/sampler_core.toml`. `signoff/sampler_core.toml` ended in SIGNOFF PASS and `signoff/amethyst.toml` in SIGNOFF OPEN, with only the four rows of `signoff/pending` open (the two conversion rows and the two rows of the input step on the clock's fall). Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. The droop and device-voltage rows of the specification are met as their benches run them, with the input stepping once `sampled` is high. With the step starting as the clock pin falls, which the specification's droop row also describes ("at the start of hold"), both fail: the droop_edge bench reads the figures in the table, because N0 opens nanoseconds after the plate switches and the floating top plate follows the falling input below vss. Its two rows stand open in `signoff/pending`. `doc/design_notes.rst` gives the bound that any mend must meet and three attempts, the best of which (not in the IP) left 6.84 mV at fast and the plate at -130 mV. `signoff/pending` also lists the two conversion rows of the pairs that the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN.
+N0 opens within 3 ns of the sampling instant only at the fast corner. At the slow corner N4 needs the time to pull the gate down before N3 fires, and the whole circuit stays within the device-voltage row there. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 24ce08d, with an empty HOME) took 1837 s, 30.6 minutes, on this machine while other simulations ran beside it: 144 s of measurement tests, 1504 s for the rows of `signoff/amethyst.toml` and 91 s for its faults, and about a minute and a half for `signoff/sampler_core.toml`. `signoff/sampler_core.toml` ended in SIGNOFF PASS and `signoff/amethyst.toml` in SIGNOFF OPEN, with only the four rows of `signoff/pending` open (the two conversion rows and the two rows of the input step on the clock's fall). Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. The droop and device-voltage rows of the specification are met as their benches run them, with the input stepping once `sampled` is high. With the step starting as the clock pin falls, which the specification's droop row also describes ("at the start of hold"), both fail: the droop_edge bench reads the figures in the table, because N0 opens nanoseconds after the plate switches and the floating top plate follows the falling input below vss. Its two rows stand open in `signoff/pending`. `doc/design_notes.rst` gives the bound that any mend must meet and three attempts, the best of which (not in the IP, droop_edge bench on the schematic core) left 6.84 mV at fast and the plate at -130 mV. `signoff/pending` also lists the two conversion rows of the pairs that the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
