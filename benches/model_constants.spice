@@ -39,9 +39,10 @@ vhold hold 0 {vdd}
 vhold_b hold_b 0 0
 vkick kick_drive 0 {vdd}
 vboost boost 0 {2*vdd}
+vearly_b_hold early_b_hold 0 {vdd}
 xcore in in core core core core core core core core core
 + side_n side_n side_n side_n side_n side_n side_n side_n side_n
-+ track hold hold_b kick_drive boost vdd 0 sampler_core
++ track hold hold_b kick_drive boost early_b_hold vdd 0 sampler_core
 
 .control
 set num_threads=1

@@ -23,9 +23,11 @@
 + xbench.xdut.xpump.boost_b
 + xbench.xdut.xcore.xside_p_boot_bottom xbench.xdut.xcore.xside_p_boot_top
 + xbench.xdut.xcore.xside_p_gate xbench.xdut.xcore.xside_p_kick
-+ xbench.xdut.xcore.xside_p_middle
++ xbench.xdut.xcore.xside_p_middle xbench.xdut.xcore.xside_p_drop
++ xbench.xdut.xcore.xside_p_drop_b xbench.xdut.xcore.xside_p_early_stack
 + xbench.xdut.xcore.xside_n_boot_bottom xbench.xdut.xcore.xside_n_boot_top
 + xbench.xdut.xcore.xside_n_gate xbench.xdut.xcore.xside_n_kick
-+ xbench.xdut.xcore.xside_n_middle
++ xbench.xdut.xcore.xside_n_middle xbench.xdut.xcore.xside_n_drop
++ xbench.xdut.xcore.xside_n_drop_b xbench.xdut.xcore.xside_n_early_stack
 + xbench.xdut.xplate_p.plate_gate xbench.xdut.xplate_p.plate_middle xbench.xdut.xplate_p.late_gate
 + xbench.xdut.xplate_n.plate_gate xbench.xdut.xplate_n.plate_middle xbench.xdut.xplate_n.late_gate

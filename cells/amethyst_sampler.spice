@@ -16,7 +16,7 @@ xpump pump_a pump_b boost vdd vss level_shifter
 xcore in_p in_n
 + dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
 + dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
-+ track hold hold_b kick_drive boost vdd vss sampler_core
++ track hold hold_b kick_drive boost early_b vdd vss sampler_core
 
 * Bottom-plate switches
 xplate_p plate_p early_b vdd vss bottom_plate_switch

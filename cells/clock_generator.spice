@@ -131,7 +131,7 @@ XCkick_gate kick_gate vss cap_cmim w=2u l=2u ; 6 fF, keeps a kick_drive fall thr
 * Its pull-up stops as P2b lets go, so the rest of the rise cannot lift
 * the released kick above VDD.
 Xkick_drive_enable kick_drive_top hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; off with P2b
-XCkick_drive_top kick_drive_top vss cap_cmim w=2u l=2u ; 6 fF, keeps the kick_gate rise from kicking this node above VDD
+XCkick_drive_top kick_drive_top vss cap_cmim w=3u l=3u ; 13 fF, keeps the kick_gate rise from kicking this node above VDD
 Xkick_drive_p kick_drive kick_gate kick_drive_top vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 ; long narrow pull-up, even slow rise into C2
 Xkick_drive_n kick_drive kick_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 60 fF fall within 200 ps, holds kick_drive against C2
 * Hold kick_drive low in track. On a slow supply ramp the delays exceed a

@@ -3,10 +3,9 @@ Corners, crossings and mismatch
 
 The specification's rows hold at three corners, as their benches run
 them: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case
-passives) and fast (ff, 1.32 V, 125 C, best-case passives). With the
-input stepping on the clock's fall, the droop and device-voltage rows
-fail at all three (droop_edge bench, see the datasheet's performance
-table). This page records two runs made
+passives) and fast (ff, 1.32 V, 125 C, best-case passives), also with
+the full-range input step at the sampling instant (droop_edge bench, see
+the datasheet's performance table). This page records two runs made
 outside CI that reach further: each block's shortest bench at the
 crossings of the ranges, and the SFDR deck over mismatch. Both simulate
 the drawn core extracted, with the other blocks as schematics.
@@ -35,53 +34,53 @@ ramp.
      - Device voltage less VDD (mV), N0 open (ns)
    * - slow_hot
      - ss, 1.08 V, 125 C, worst case
-     - 43.2, 8.34
-     - 44.7
-     - 284.4, 1.436
-     - 0.0173
-     - 83.2, 5.62
+     - 45.7, 8.52
+     - 58.9
+     - 253.2, 1.343
+     - 0.0259
+     - 74.8, 0.62
    * - fast_hot_low
      - ff, 1.08 V, 125 C, best case
-     - 49.5, 4.80
-     - 51.4
-     - 199.0, 1.275
-     - 0.3155
-     - 71.3, 3.37
+     - 56.9, 4.89
+     - 62.2
+     - 195.9, 1.264
+     - 0.3011
+     - 64.4, 0.35
    * - fast_cold_high
      - ff, 1.32 V, -40 C, best case
-     - 61.6, 3.87
-     - 68.9
-     - 115.5, 1.195
-     - 0.0012
-     - 81.7, 2.46
+     - 65.0, 3.93
+     - 83.6
+     - 116.0, 1.199
+     - 0.0011
+     - 87.7, 0.26
    * - slow_best_passives
      - ss, 1.08 V, -40 C, best case
-     - 56.9, 7.27
-     - 56.5
-     - 245.2, 1.487
-     - 0.0000
-     - 82.0, 4.74
+     - 47.8, 7.48
+     - 75.3
+     - 250.7, 1.503
+     - 0.0001
+     - 87.9, 0.69
    * - fast_worst_passives
      - ff, 1.32 V, 125 C, worst case
-     - 58.8, 5.20
-     - 56.8
-     - 140.9, 1.139
-     - 0.0212
-     - 83.6, 3.44
+     - 62.8, 5.26
+     - 69.0
+     - 139.3, 1.133
+     - 0.0203
+     - 77.6, 0.28
    * - slow_nmos_fast_pmos_cold_high
      - sf, 1.32 V, -40 C, best case
-     - 59.2, 4.31
-     - 68.1
-     - 131.9, 1.240
+     - 60.0, 4.40
+     - 83.6
+     - 133.6, 1.247
      - 0.0002
-     - 81.7, 2.80
+     - 88.7, 0.34
    * - fast_nmos_slow_pmos_cold_high
      - fs, 1.32 V, -40 C, best case
-     - 61.7, 4.37
-     - 66.8
-     - 120.3, 1.212
+     - 61.7, 4.44
+     - 80.1
+     - 121.4, 1.217
      - 0.0005
-     - 82.7, 2.84
+     - 84.4, 0.30
 
 Every block works at every crossing: no late track phase on the ramp,
 ``sampled`` within 10 ns, and every device within VDD + 100 mV. Two
@@ -90,23 +89,22 @@ design notes, "Crossings of the ranges"): slow_hot at VDD + 119 mV (N3b
 at the start of hold) and slow_best_passives at VDD + 100.2 mV (the
 plate switch's midpoint at the start of track).
 
-The two crossings of the process itself, sf and fs, were added later.
-All seven were then run on the same circuit (``signoff sim`` of the
-crossings configuration, the five earlier ones again, with the same
-figures as before). The stress bench now also prints the floating
-plate's lowest voltage between the sampling instant and ``sampled``, and
-the worst forward junction. The floating plate stays below the plan's
--50 mV bound at every crossing, from -70.1 mV at fast_hot_low to
--81.8 mV at slow_hot (see the design review, row 24). The worst junction
-is P2's drain against its well at the start of hold, 449.7 mV at fs in
-the stress bench, and the start-up PMOS on the ramp, 427.1 mV at
-slow_best_passives in the start-up bench with the clock held (row 25).
+The table is one run of all seven crossings on the committed circuit,
+with the gate drop at the sampling edge (``make crossings``). The stress
+bench also prints the floating plate's lowest voltage between the
+sampling instant and ``sampled``, and the worst forward junction. The
+floating plate stays below the plan's -50 mV bound at every crossing,
+from -57.3 mV at slow_hot to -83.0 mV at fast_cold_high (see the design
+review, row 24). The worst junction is the start-up PMOS's drain against
+its well at the start of track, 117.7 mV at sf in the stress bench, and
+the same device on the ramp, 429.9 mV at slow_best_passives in the
+start-up bench with the clock held (row 25).
 
 The track resistance first reached 344.9 ohm at slow_hot, against the
 300 ohm that the specification sets at the slow corner and -40 C. Every
 main-switch segment was then made 1.2 times as wide (see the design
-notes, "Track resistance of the slow process when hot"), and it now
-reads 284.4 ohm there. The table above is the run after that change.
+notes, "Track resistance of the slow process when hot"), and it read
+284.4 ohm there. With the gate drop it reads 253.2 ohm.
 
 SFDR over mismatch
 ------------------

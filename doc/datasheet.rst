@@ -8,8 +8,10 @@ main switch per side. The main gate is driven by Steensgaard's improved
 bootstrapped switch (Bootstrapped Low-Voltage Analog Switches, ISCAS
 1999, section 3.2), so the switch sees about VDD of gate drive at any
 input and no device sees more than VDD across it. A bottom-plate switch
-on each DAC top plate opens first and sets the sampling instant. The IP
-is built from sg13_lv devices of IHP SG13G2 and contains no logic.
+on each DAC top plate opens first and sets the sampling instant, and a
+capacitor pulls each main gate down at the same edge, so the main
+switches open within 0.71 ns of it. The IP is built from sg13_lv devices
+of IHP SG13G2 and contains no logic.
 
 The main switch of each side is split into one segment per bit of an
 8-bit binary DAC with a dummy unit. Every segment shares the one
@@ -150,7 +152,8 @@ Timing
 Track starts when the clock rises. The plate switches close first, then
 the main switches turn on over a few nanoseconds and the bit lines
 follow the inputs. When the clock falls, the plate switches open, which
-is the sampling instant, and the main switches open after it. From then
+is the sampling instant. Each main gate is pulled down at the same edge,
+so the main switches open within 0.71 ns of it. From then
 on the charge on each top plate is fixed. ``sampled`` rises once both
 main gates are low, and you may then switch the DAC. It falls after the
 clock rises, once the plate switches are closed again.
@@ -165,34 +168,34 @@ clock rises, once the plate switches are closed again.
      - fast
      - Source
    * - Clock fall to the sampling instant (early_b rises)
-     - 0.23
-     - 0.34
-     - 0.17
+     - 0.33
+     - 0.49
+     - 0.25
      - schematic clock generator
    * - Sampling instant to main switch open (gate less than 0.3 V above the input)
-     - 3.57
-     - 5.52
-     - 2.88
+     - 0.39
+     - 0.71
+     - 0.26
      - extracted
    * - Clock fall to ``sampled`` rise
-     - 5.90
-     - 9.48
-     - 4.30
+     - 6.11
+     - 9.82
+     - 4.44
      - extracted
    * - Clock rise to plate switches closed (early_b falls)
-     - 0.54
-     - 0.90
-     - 0.40
+     - 0.61
+     - 1.02
+     - 0.47
      - schematic clock generator
    * - Clock rise to ``sampled`` fall
-     - 0.94
-     - 1.62
-     - 0.69
+     - 1.04
+     - 1.81
+     - 0.77
      - schematic clock generator
    * - Clock rise to track (main switches turning on)
-     - 3.71
-     - 6.12
-     - 2.59
+     - 4.01
+     - 6.62
+     - 2.80
      - schematic clock generator
 
 The clock generator's intervals come from its block bench with the
@@ -295,12 +298,14 @@ also lets go of the lines with enough channel charge to lift them past
 VDD + 100 mV. With these drivers the MSB line falls in about 0.15 ns
 (10-90 %) in a trial and rises in 0.25 to 0.73 ns over the corners.
 
-Never change the input between the falling clock edge and the rise of
-``sampled``. A multiplexer step is best made as ``sampled`` rises. A
-full-range step that starts as the clock falls loses the sample: the main
-switches are still on, the floating top plate follows the falling input
-to about -0.6 V, and the held difference moves by 414 to 459 mV (droop_edge
-bench at tt, slow and fast, extracted core).
+The input may step from the sampling instant on, when both plate gates
+have fallen below 0.3 V, 0.47, 0.76 and 0.32 ns after the clock
+pin falls through VDD/2 at tt, slow and fast. A step of the full 1.6 Vppd
+range with a 1 ns edge that starts there moves the held difference by
+0.022, 0.0001 and 1.62 mV (droop_edge bench, extracted core),
+because each main gate is pulled down with the plate gates and the main
+switches open within 0.71 ns of the sampling instant. Input that
+moves before the sampling instant is sampled.
 
 .. list-table:: Conversion of the served pairs (extracted core)
    :header-rows: 1
@@ -317,15 +322,15 @@ bench at tt, slow and fast, extracted core).
    * - Largest change of the held difference over a conversion (mV)
      - 0.065
      - 0.059
-     - 0.404
+     - 0.378
    * - Lowest top plate during a conversion (mV)
-     - -7.9
-     - -23.6
-     - -6.3
+     - -6.7
+     - -23.0
+     - -4.0
    * - Device voltage less VDD during the conversions (mV)
-     - 74.7
-     - 65.8
-     - 73.5
+     - 88.2
+     - 85.2
+     - 75.4
 
 These come from the conversion bench (``signoff sim signoff/amethyst.toml
 conversion --corner tt,slow,fast``), which converts eleven DC input
@@ -342,8 +347,8 @@ vss in one of their trials, and the sample is lost. The conversion_high
 bench converts four of them: both inputs at VDD - 50 mV, VDD - 50 mV with
 0.75 VDD, both at 0.75 VDD, and VDD - 50 mV with 0.35 VDD, which keeps
 its MSB. At the fast corner both inputs at VDD - 50 mV convert 52 LSB
-off, with the plate at -530 mV and the held difference moved by
-265.0 mV. These pairs are listed as open in ``signoff/pending``.
+off, with the plate at -528 mV and the held difference moved by
+262.9 mV. These pairs are listed as open in ``signoff/pending``.
 
 Performance
 -----------
@@ -364,73 +369,73 @@ with estimated wire loads.
      - Source
    * - SFDR, 1.6 Vppd at 4.84 MHz, 64 samples (dB)
      - at least 64 (70 stretch)
-     - 102.91
-     - 92.89
-     - 97.71
+     - 96.86
+     - 84.77
+     - 100.37
      - extracted
    * - Track resistance, largest from 0 V to VDD (ohm)
      - at most 300, slow
-     - 156.75
-     - 235.45
-     - 143.15
+     - 158.45
+     - 240.75
+     - 142.00
      - extracted
    * - Resistance max/min over 1.6 Vppd
      - at most 1.6, slow
-     - 1.318
-     - 1.466
-     - 1.143
+     - 1.326
+     - 1.477
+     - 1.140
      - extracted
    * - Differential pedestal, mean of 30 mismatch samples (mV)
      - within 1, typical
-     - 0.013
+     - -0.006
      -
      -
      - extracted
    * - Differential pedestal, sigma of the same samples (mV)
      - at most 1.5, typical
-     - 0.098
+     - 0.138
      -
      -
      - extracted
    * - Differential droop over a 100 ns hold (mV)
      - at most 2
      - 0.0006
-     - 0.0131
-     - 0.0266
+     - 0.0184
+     - 0.0253
      - extracted
    * - Device voltage less VDD (mV)
      - at most 100
-     - 77.6
-     - 77.1
-     - 77.9
+     - 77.4
+     - 85.1
+     - 78.4
      - extracted
-   * - The held difference's change with the 1.6 Vppd step starting on the clock's fall (mV), not met
+   * - The held difference's change with the 1.6 Vppd step starting at the sampling instant (mV)
      - at most 2, fast
-     - 413.6
-     - 413.2
-     - 458.5
+     - 0.022
+     - 0.0001
+     - 1.62
      - extracted
-   * - Device voltage less VDD in that run, plate below vss included (mV), not met
+   * - Device voltage less VDD in that run (mV)
      - at most 100
-     - 607.6
-     - 593.1
-     - 560.1
+     - 72.1
+     - 83.1
+     - 71.6
      - extracted
    * - The same on a 10 us supply ramp, clock running / held low (mV)
      - at most 100
-     - 57.0 / 57.6
-     - 56.7 / 52.6
-     - 63.3 / 63.9
+     - 68.7 / 68.7
+     - 73.8 / 73.9
+     - 76.6 / 76.8
      - extracted
    * - Supply power at 10 MS/s (uW)
      - at most 25, typical
-     - 15.0
-     - 12.1
-     - 20.9
+     - 19.6
+     - 16.0
+     - 27.0
      - extracted
    * - Model SFDR less transistor SFDR (dB)
      - at most 3, typical
-     - 2.85
+     - 2.11
      -
      -
      - model against extracted
@@ -450,19 +455,19 @@ tt,slow,fast`` on the committed circuit, and the model row from the
      - fast
      - Source
    * - Track resistance at mid-supply, side P / N (ohm)
-     - 126.4 / 126.8
-     - 174.7 / 175.7
-     - 123.6 / 123.8
+     - 127.1 / 127.2
+     - 177.8 / 177.9
+     - 122.8 / 122.9
      - extracted, model fit
    * - Settling time constant of the IP with the DAC, at mid-supply (ps)
      - 278
-     - 393
-     - 260
+     - 396
+     - 259
      - extracted, model fit
    * - The same with the 95 ohm bench source (ps)
-     - 388
-     - 524
-     - 351
+     - 389
+     - 527
+     - 350
      - extracted, model fit
    * - Nominal differential pedestal, no mismatch (mV)
      - 0.0000
@@ -547,23 +552,23 @@ model's own page.
      - slow
      - fast
    * - model, 4096 samples (dB)
-     - 100.06
-     - 88.76
-     - 109.91
+     - 98.97
+     - 87.85
+     - 108.83
    * - transistors, extracted core, 64 samples (dB)
-     - 102.91
-     - 92.89
-     - 97.71
+     - 96.86
+     - 84.77
+     - 100.37
    * - model less transistors (dB)
-     - -2.85
-     - -4.13
-     - +12.20
+     - +2.11
+     - +3.08
+     - +8.46
 
 The model meets the specification's 3 dB at typical, where it is
-compared. At slow it errs by 4.1 dB on the safe side. At fast it
-overstates the SFDR by 12.2 dB, because the transistors' third harmonic
-there has a part that the model leaves out, so treat the fast curves
-below as optimistic by about that much. At every corner the largest spur
+compared. It overstates the SFDR at every corner, by 2.1 dB at typical,
+3.1 dB at slow and 8.5 dB at fast, because the transistors' third
+harmonic has a part that the model leaves out, so treat the curves below
+as optimistic by about those amounts. At every corner the largest spur
 of both is the third harmonic.
 
 .. list-table:: Model SFDR (dB) at 1.6 Vppd
@@ -575,41 +580,41 @@ of both is the third harmonic.
      - slow
      - fast
    * - 0.100 MHz
-     - 133.75
-     - 122.44
-     - 143.59
+     - 132.65
+     - 121.53
+     - 142.51
    * - 0.300 MHz
-     - 124.20
-     - 112.90
-     - 134.05
+     - 123.11
+     - 111.99
+     - 132.97
    * - 0.500 MHz
-     - 119.77
-     - 108.46
-     - 129.61
+     - 118.67
+     - 107.55
+     - 128.53
    * - 0.999 MHz
-     - 113.77
-     - 102.46
-     - 123.61
+     - 112.67
+     - 101.55
+     - 122.53
    * - 2.000 MHz
-     - 107.74
-     - 96.43
-     - 117.58
+     - 106.64
+     - 95.52
+     - 116.50
    * - 3.000 MHz
-     - 104.21
-     - 92.91
-     - 114.06
+     - 103.12
+     - 92.00
+     - 112.98
    * - 4.001 MHz
-     - 101.72
-     - 90.41
-     - 111.56
+     - 100.62
+     - 89.50
+     - 110.48
    * - 4.841 MHz
-     - 100.06
-     - 88.76
-     - 109.91
+     - 98.97
+     - 87.85
+     - 108.83
    * - 4.900 MHz
-     - 99.96
-     - 88.66
-     - 109.80
+     - 98.86
+     - 87.75
+     - 108.73
 
 .. list-table:: Model SFDR (dB) at 4.841 MHz
    :header-rows: 1
@@ -679,8 +684,7 @@ record is set by the noise rather than by these spurs.
 Across the ranges
 -----------------
 
-The rows hold at the three corners above, except the two of the input
-step on the clock's fall. The shortest bench of each
+The rows hold at the three corners above. The shortest bench of each
 block was also run at seven crossings of the ranges (``make
 crossings``): ss at 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and
 -40 C, each process with the other extreme of the passives, and sf and
@@ -695,30 +699,30 @@ of them, and every row that those benches measure holds there.
      - Worst
      - Crossing
    * - Track resistance (ohm)
-     - 284.4
+     - 253.2
      - ss, 1.08 V, 125 C
    * - Resistance max/min over 1.6 Vppd
-     - 1.487
+     - 1.503
      - ss, 1.08 V, -40 C, best-case passives
    * - Differential droop over 100 ns (mV)
-     - 0.316
+     - 0.301
      - ff, 1.08 V, 125 C
    * - Device voltage less VDD (mV)
-     - 83.6
-     - ff, 1.32 V, 125 C, worst-case passives
+     - 88.7
+     - sf, 1.32 V, -40 C, best-case passives
    * - The same on the supply ramp, clock held low (mV)
-     - 68.9
-     - ff, 1.32 V, -40 C
+     - 83.6
+     - sf, 1.32 V, -40 C, best-case passives
    * - Clock fall to ``sampled`` rise (ns)
-     - 8.84
+     - 9.18
      - ss, 1.08 V, 125 C
 
 Area
 ----
 
 The drawn core holds both bootstrap drivers with their main-switch
-segments, side N mirrored below side P. It measures 37.25 um by 92.88 um
-(3460 um\ :sup:`2`), drawn by ``make layout``. The clock generator, the
+segments, side N mirrored below side P. It measures 62.05 um by 121.38 um
+(7532 um\ :sup:`2`), drawn by ``make layout``. The clock generator, the
 level shifter and the plate switches are not drawn yet.
 
 .. image:: sampler_core_layout.png

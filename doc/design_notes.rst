@@ -473,132 +473,109 @@ The pairs above mid-supply therefore stay open in ``signoff/pending``.
 A lift whose rise follows the main switch's opening across the corners,
 with a smaller swing or a lower-power driver, is the route left.
 
-Sample lost with the input step on the clock's fall
----------------------------------------------------
+Sample lost with the input step at the start of hold
+----------------------------------------------------
 
-With the 1.6 Vppd step starting as the clock pin falls through VDD/2
-(1 ns edge, droop_edge bench), the held difference 100 ns later moved by
-413.6, 413.2 and 458.5 mV at tt, slow and fast on the extracted core,
-against 2 mV, and the falling side's top plate reached -0.61, -0.59 and
--0.56 V. The plate gates fall below 0.3 V 0.24 to 0.54 ns after the clock
-pin's fall, but N0 opens 2.3 to 5.5 ns after the plate switches. Until then the bit lines follow
-the falling input and the floating top plate follows the bit lines,
-until the plate switch's upper device (gate at vss) conducts, its drain
-junction forward-biases and its midpoint is dragged below vss, so that
-the midpoint PMOS sees up to VDD + 0.56 V. The droop bench of the
-specification's row steps the input only once ``sampled`` is high, which
-is why it read 0.027 mV.
+With the 1.6 Vppd step (1 ns edge) starting at the sampling instant, when
+both plate gates have fallen below 0.3 V, the held difference 100 ns
+after the clock's fall moved by 335.0, 287.7 and 405.4 mV at tt, slow and
+fast (droop_edge bench, extracted core), against 2 mV at fast. N0 opened
+2.3 to 5.5 ns after the plate switches, once hold rose. Until then the
+bit lines followed the falling input and the floating top plate followed
+the bit lines to -0.57 to -0.68 V, where the plate switch's upper device
+(gate at vss) conducted and its drain junction forward-biased, so the
+charge that holds the sample left. The plate switch's midpoint PMOS saw
+up to VDD + 0.62 V. The droop bench of the specification's row steps the
+input once ``sampled`` is high, which is why it read 0.027 mV.
 
-Two delays set what any mend can reach, so both were bounded first. In
-a scratch copy of the cells, ideal switches pulled every plate gate and
-both main gates to vss at fixed delays after the clock pin's fall, with
-the input step and the rest of the circuit unchanged (fast corner,
-schematic core):
+The bench first started the step at the clock pin's fall. That counted
+the input's move before the plate switches open, which is sampled rather
+than lost, and it counted the plate's own level below vss as a device
+voltage. A bound made with that first bench (fast, schematic core, ideal
+switches pulling the plate gates and the main gates to vss at set delays
+after the pin's fall) read 1.74 mV with the main gates at 75 ps and
+5.41 mV at 150 ps, both with the plate gates at 0 ps, and so asked for
+N0 within about 75 ps of the plate switches. With the step at the
+sampling instant the mend below holds 2 mV with N0 opening 0.26 ns
+after it at fast, so that bound overstated what is needed.
+
+Three attempts were rebuilt in scratch copies of the cells and measured
+with the step at the sampling instant:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 20 20
+   :widths: 34 16 25 25
 
-   * - Plate gates to vss after the pin's fall
-     - Main gates to vss after the pin's fall
-     - Held difference moved
-     - Lowest plate
-   * - 0 ps
-     - 0 ps
-     - 0.001 mV
-     - -136 mV
-   * - 0 ps
-     - 75 ps
-     - 1.74 mV
-     - -118 mV
-   * - 15 ps
-     - 65 ps
-     - 1.72 mV
-     - -118 mV
-   * - 25 ps
-     - 75 ps
-     - 2.57 mV
-     - -124 mV
-   * - 0 ps
-     - 150 ps
-     - 5.41 mV
-     - -165 mV
-   * - 50 ps
-     - 150 ps
-     - 8.80 mV
-     - -166 mV
-   * - 0 ps
-     - 300 ps
-     - 18.59 mV
-     - -276 mV
+   * - Attempt
+     - Core
+     - Held difference moved, tt / slow / fast (mV)
+     - Worst device less VDD, tt / slow / fast (mV)
+   * - Faster sampling edge (one 7 um PMOS from a 96 fF reservoir drives
+       early_b, a stronger plate driver)
+     - extracted
+     - 345.9 / 294.8 / 419.0
+     - 559.7 / 619.6 / 483.0
+   * - Gate release (the N3/N3b midpoint tied to boot_bottom from the
+       sampling edge until hold)
+     - schematic
+     - 34.9 / 69.2 / 26.8
+     - 316.5 / 579.4 / 146.2
+   * - Gate drop (a capacitor from the gate to a node that falls with
+       the plate gates, and an early discharge of the midpoint)
+     - schematic
+     - 0.0007 / 0.0002 / 0.0124
+     - 95.3 / 117.3 / 66.3
 
-The input moves before the plate switch opens, and the bit lines follow
-it with the track time constant, so the sampled value itself changes with
-the square of the plate switch's delay. After that the plate follows the
-input until N0 is off. Meeting 2 mV therefore needs the plate switch off
-within about 20 ps of the clock pin's fall and N0 off within about 70 ps
-of it at the fast corner. Even the instantaneous gate fall of the bound
-pulls the floating DAC, and with it the plate, below -100 mV through
-N0's overlap capacitance.
+The faster edge only shortens the aperture. The gate release waits for
+the input to fall below about VDD - Vtn before N3b conducts. The gate
+drop opens N0 within 0.71 ns of the plate switches, and it is
+now in the IP (the ``drop`` group of the core). Drawing and extracting
+it, and running it through every bench, met these failures in turn, the
+first five on the schematic core and the last two on the extracted
+core:
 
-Three attempts were made in scratch copies of the cells, each measured
-with the droop_edge bench. None is part of the IP.
+- As first built, drop rose again only after kick_drive fell (a NOR of
+  early_b and kick_drive). The NOR's stack node floated in hold and was
+  kicked to VDD + 141 mV at slow. drop is now an inverter of early_b.
+  Its rise at the start of track meets a gate that N3b, N3 and N3c still
+  hold down.
+- A midpoint capacitor returned to drop made the midpoint fall ahead of
+  the gate, and N3b saw VDD + 116 mV at tt. It returns to vss, and N3e
+  alone empties the midpoint.
+- At the start of track drop_b was kicked 117 mV above VDD at slow, so
+  the drop_b inverter is twice as wide. The fall of drop_b took the
+  floating N3e/N3t stack to -0.14 V, so it has its own 6 fF capacitor.
+- The larger gate load drew boot_bottom to -0.13 V as track started at
+  slow, and N1b saw VDD + 131 mV. Cbottom grew from 60 fF to 130 fF.
+- N5e pulls boot_bottom, and with it kick through N1b, down at the
+  sampling edge. Through C2 this dipped kick_drive 34 mV below vss,
+  while kick_drive_top sat 75 mV above VDD, so kick_drive's pull-up saw
+  VDD + 110 mV at tt. XCkick_drive_top grew from 6 fF to 13 fF, and
+  kick_drive_top now stays at VDD. A wider
+  kick_drive pull-down was tried first and lifted kick to VDD + 99 mV at
+  the end of hold. A weaker pull-up of drop let the bootstrapped gate lift
+  drop to VDD + 96 mV at fast. A narrower N5e left boot_top high while
+  the gate fell, and P2 saw VDD + 349 mV at fast.
+- On the extracted core the gate fell behind the midpoint, because N3e
+  (1 um) was about as strong as N3b (1.5 um). N3b saw VDD + 115 and
+  160 mV at tt and slow, and the stress bench read up to VDD + 190 mV at
+  the crossings. A weaker N3e (0.5 to 0.6 um) let the held difference
+  move 2.3 to 3.1 mV at fast. N3b is now 6 um, six times N3e, so the
+  midpoint stays near VDD - Vtn while the gate falls. Its drain and a
+  drop capacitor grown from 20 fF to 25 fF load the gate, so Cb grew
+  from 1.2 pF to 1.35 pF to keep the track resistance. A 42 fF drop
+  capacitor had taken the resistance at slow to 312 ohm.
+- The weak P2 then charged the larger gate load too slowly. At ss,
+  1.08 V and 125 C with the input at VDD the gate was still rising 45 ns
+  into track, the crossing's track resistance read 374 ohm against
+  284 ohm before, and the SFDR at tt fell to 94.25 dB. P2 grew with the
+  gate load from 0.18 um to 0.33 um. Its faster charge at the start of
+  track drew boot_bottom lower, and N1b saw VDD + 107 mV at slow, so
+  Cbottom grew again to 200 fF.
 
-1. A faster sampling edge. early_b was driven through one 7 um PMOS
-   gated by the clock from a 96 fF reservoir instead of two PMOS in
-   series, the plate driver's pull-down was doubled and its pull-ups
-   made smaller, and the timer clear moved to a copy of early_b. The
-   clock pin's fall to plate_gate at 0.3 V went from 235, 339 and 541 ps
-   to 59, 86 and 141 ps at fast, tt and slow, with every other check
-   within its limit (stress 82.2, 80.7 and 77.9 mV at tt, slow and fast,
-   power 16.7 uW and SFDR 102.89 dB at tt, all on the drawn core). The
-   held difference then moved by 424.1, 352.2 and 304.5 mV at fast, tt
-   and slow on the drawn core, and the plate fell
-   further (-0.573 V at fast), because it floats earlier and follows the
-   input longer before N0 opens. Past about 55 ps the edge is set by the
-   clock pin's own fall (about 65 ps, 10 to 90 %) and by the two
-   inversions that the port order needs.
-2. A gate release at the sampling edge. Two inverters on early_b (a new
-   core port) drove an NMOS and a PMOS that tie the N3/N3b midpoint to
-   boot_bottom from the sampling edge, so N3b empties the gate into
-   boot_bottom while N1 still holds it at the input, and N3b sees at most
-   VDD. N3b grew to 6 um by 0.3 um, a narrow N5b lowered boot_bottom
-   below a falling input, and Cbottom grew to 80 fF. On the schematic
-   core N0 opened 0.29, 0.45 and 0.64 ns after the plate gate fell on the
-   falling side at fast, tt and slow (2.3 ns on the rising side at slow),
-   the held difference moved by 107.2, 169.4 and 303.7 mV, and the plate
-   still reached -0.30, -0.43 and -0.57 V. Every device other than the
-   plates stayed within VDD + 97 mV, and stress, start-up, power
-   (14.3 uW), SFDR (106.9 dB at tt) and resistance (217 ohm, ratio 1.39
-   at slow) held. N3b, with its gate at VDD, conducts only once the
-   midpoint is below about VDD - Vtn, which the input itself holds it
-   above at the start of the step. A stronger pull on boot_bottom put
-   VDD + 235 mV on N1 and N2 with the input held near VDD, and the release
-   edge's channel charge lifted the midpoint to VDD + 249 mV until a PMOS
-   in parallel took it off.
-3. A gate drop at the sampling edge. A node ``drop`` in the core, pulled
-   low from early_b (a new core port) by a 4 um NMOS with the plate gates
-   and lifted again only after kick_drive falls, drives a 20 fF cap_cmim
-   onto each main gate, and the midpoint capacitor (9 fF) returns to it,
-   so the gate and the N3/N3b midpoint fall together and N3b conducts at
-   once. An inverter of ``drop`` then turns on a 1 um NMOS from the
-   midpoint to vss (cut off by a 1.5 um NMOS gated by track) and a 1 um
-   NMOS that lowers boot_bottom, so that boot_top follows the gate within
-   VDD + 100 mV for P2 and the start-up PMOS. Cb grew to 1.2 pF to keep
-   the gate drive with the added load. With the clock generator and plate
-   drivers of attempt 1, on the schematic core, the held difference moved
-   by 6.84, 8.88 and 18.93 mV at fast, tt and slow, and every device
-   stayed within VDD + 75 mV at fast, but the falling side's plate still
-   reached -130, -131 and -141 mV, which the device check counts as
-   excess. The drop alone, with today's sampling edge, left the plate
-   at -152, -196 and -296 mV, because the plate switch opened 0.23 to
-   0.52 ns after the clock's fall.
-
-The third attempt is the best so far, and it lands where the bound
-above puts a plate switch that opens about 55 ps after the clock's fall:
-a few millivolts at fast, with the plate below -100 mV. Closing the
-rest needs the plate switch off within about 20 ps of the clock pin's
-fall, which two inversions from the pin did not reach (about 55 ps at
-fast), and N0 off within about 70 ps. None of the attempts is in the IP, which still needs the
-input held from the clock's fall until ``sampled`` rises. Both rows stand
-open in ``signoff/pending``.
+With the mend the held difference moves by 0.022, 0.0001 and
+1.62 mV at tt, slow and fast, and every device stays within
+VDD + 72.1, 83.1 and 71.6 mV in the same run (droop_edge
+bench, extracted core). The lowest plate is -106.6, -101.7 and
+-108.1 mV. The core grew from 37.25 um by 92.88 um to 62.05 um by
+121.38 um.

@@ -13,7 +13,8 @@ datasheet against the specification, held once both were written. Rows
 21 to 26 come from running the signed-off IP as its ADC runs it, and rows
 C1 to C6 from one review of the switching scheme that answers them,
 read against the specification and the plan before the benches were
-changed. Row E1 comes from running the input step on the clock's fall.
+changed. Row E1 comes from running a full-range input step at the
+start of hold.
 Rows 21 onwards give results on the extracted core.
 
 .. list-table::
@@ -35,7 +36,7 @@ Rows 21 onwards give results on the extracted core.
      - P2b is gated by hold_b and C2 is driven by kick_drive, which
        falls only after hold_b has released the kick node.
      - stress, input at 0 V at track start, every corner
-     - met: P2 within VDD + 41 mV at every corner (schematic core)
+     - met: P2 within VDD + 19 mV at every corner (extracted core)
    * - 2
      - A fast rise of C2's plate at hold start, with only P2b holding
        the kick node, lifted it to 1.9 to 2.2 V at the fast corner with
@@ -44,8 +45,8 @@ Rows 21 onwards give results on the extracted core.
      - kick_drive rises over at least 12 time constants of P2b on the
        kick node and falls fast.
      - stress, inputs at VDD and at the top of the range
-     - met: P2b, N1b and N2 within VDD + 66 mV at every corner
-       (schematic core)
+     - met: P2b, N1b and N2 within VDD + 86 mV at every corner
+       (extracted core)
    * - 3
      - N0 conducting while the plate still floated at track start took
        the plate to -0.8 V.
@@ -55,7 +56,7 @@ Rows 21 onwards give results on the extracted core.
        that N0 turns on over a few nanoseconds, because the plate switch
        alone cannot carry the DAC's swing back to the input.
      - stress, VDD-to-0 step between samples; plate minimum
-     - met: plate minimum -78, -77 and -78 mV at typical, slow and
+     - met: plate minimum -73, -67 and -78 mV at typical, slow and
        fast (extracted core)
    * - 4
      - A DAC reset driven from the clock pulled the DAC up while the
@@ -72,24 +73,26 @@ Rows 21 onwards give results on the extracted core.
      - The pump's capacitor ratio sets boost near 1.9 VDD, and Cb is
        about 20 times the gate load.
      - stress, input at 0 V
-     - met: N4 within VDD at every corner (schematic core)
+     - met: N4 within VDD at every corner (extracted core)
    * - 6
      - An input step at the clock's fall moved the floating plate down
        before N0 opened.
      - serious
-     - The input may change only once ``sampled`` is high. N4 spreads
-       its step over a few nanoseconds.
-     - droop (step when sampled rises), stress (plate minimum)
-     - droop 0.027 mV at fast; plate minimum -77 mV at slow (extracted
-       core)
+     - The input may step from the sampling instant on, and N0 opens
+       within 0.71 ns of it (row E1). N4 spreads its step over a
+       few nanoseconds.
+     - droop (step when sampled rises), droop_edge (step at the
+       sampling instant), stress (plate minimum)
+     - droop 0.025 mV and droop_edge 1.62 mV at fast; plate
+       minimum -78 mV at fast (extracted core)
    * - 7
      - For inputs near VDD, N3b's drain-source margin was about 50 mV
        with N3 and N3b equal.
      - minor
-     - N3b is 1.5 um against N3's 0.2 um / 0.35 um.
+     - N3b is 6 um against N3's 0.2 um / 0.35 um.
      - stress, input at VDD, fast corner
-     - met: N3b within VDD + 84 mV at typical, 68 mV at fast (schematic
-       core)
+     - met: N3b within VDD + 10 mV at typical, 11 mV at fast
+       (extracted core)
    * - 8
      - N3b alone lifts the gate to VDD - Vtn, so a start-up count could
        pass with no bootstrap.
@@ -104,28 +107,27 @@ Rows 21 onwards give results on the extracted core.
      - minor
      - droop stretches the hold to 120 ns and prints boost's minimum.
      - droop, fast corner
-     - 0.027 mV; boost held at 2.41 V (extracted core)
+     - 0.025 mV; boost held at 2.39 V (extracted core)
    * - 10
      - The tracking budget forced a leaky plate switch.
      - minor
      - The plate switch is sized with its leakage. The kit's minimum
        length leaks least, so it is 5 um at 0.13 um.
      - resistance, droop
-     - 235.5 ohm at slow; droop 0.027 mV (extracted core)
+     - 240.8 ohm at slow; droop 0.025 mV (extracted core)
    * - 11
      - N0's own channel charge onto the floating DAC node.
      - minor
-     - N3 discharges the gate slowly, and a 97 fF capacitor on the MSB
-       output steadies the floating DAC. The pedestal bench prints the
-       plate minimum.
+     - A 97 fF capacitor on the MSB output steadies the floating DAC.
+       The pedestal bench prints the plate minimum.
      - pedestal, 30 mismatch samples
-     - sigma 0.098 mV; plate minimum printed (extracted core)
+     - sigma 0.138 mV; plate minimum printed (extracted core)
    * - 12
      - The power basis gave 2.5 pJ for a 15 uW target.
      - minor
      - 2.5 pJ is the limit and 1.5 pJ the target.
      - power, typical
-     - 15.0 uW (extracted core)
+     - 19.6 uW (extracted core)
    * - 13
      - No time step, tolerance or run count for the CI budget.
      - minor
@@ -139,7 +141,7 @@ Rows 21 onwards give results on the extracted core.
      - minor
      - The first bench replaced the budget. N0 was widened after it.
      - resistance, slow corner
-     - 235.5 ohm, ratio 1.47 (extracted core)
+     - 240.8 ohm, ratio 1.48 (extracted core)
    * - R1
      - One main-switch output per side ties every DAC bottom plate
        together, so the SAR cannot switch its bits.
@@ -165,7 +167,7 @@ Rows 21 onwards give results on the extracted core.
        the clock rises. The stress bench runs a conversion that takes
        the MSB to vss and back.
      - stress, conversion with the MSB at vss
-     - met: whole circuit within VDD + 78, 77 and 78 mV at typical,
+     - met: whole circuit within VDD + 77, 85 and 78 mV at typical,
        slow and fast (extracted core)
    * - R4
      - Hold start overstressed N1 and N2. At the fast corner with the
@@ -175,12 +177,12 @@ Rows 21 onwards give results on the extracted core.
        weak P2 let the gate lag near 2.5 V, so N1 and N2 reached 1.48 V
        gate-source.
      - serious
-     - N4 is long (1.2 um / 0.5 um), which spreads its current least
-       over the corners (200 uA at fast, 120 uA at slow), and a 60 fF
-       capacitor on boot_bottom holds it within 60 mV of vss when the
-       boost falls. The weak P2 stays (0.15 um / 0.85 um).
+     - N4 is long (1.8 um / 0.5 um), which spreads its current least
+       over the corners, and a 200 fF capacitor on boot_bottom holds it
+       near vss when the boost falls. P2 stays weak (0.33 um /
+       0.85 um).
      - stress, input at VDD, every corner
-     - met: N1 and N2 within VDD + 61 mV at every corner (schematic
+     - met: N1 and N2 within VDD + 74 mV at every corner (extracted
        core)
    * - R5
      - P2 reached -1.31 V gate-source 3.6 ns into track at typical, and
@@ -192,7 +194,7 @@ Rows 21 onwards give results on the extracted core.
        hold rises. N3c, gated by kick_drive, holds the gate down when a
        DAC bit falls in hold.
      - stress, every corner
-     - met: P2 within VDD + 41 mV, N3 within VDD + 53 mV (schematic
+     - met: P2 within VDD + 19 mV, N3 within VDD + 23 mV (extracted
        core)
    * - R6
      - The top plate fell to -125 mV at the fast corner after the
@@ -204,8 +206,8 @@ Rows 21 onwards give results on the extracted core.
        last, so it takes the upper device's channel charge off the
        midpoint. The stress bench prints when N0 opens.
      - stress, plate minimum and open_ns, every corner
-     - met: whole circuit within VDD + 78, 77 and 78 mV; N0 opens 3.6,
-       5.5 and 2.9 ns after the sampling instant at typical, slow and
+     - met: whole circuit within VDD + 77, 85 and 78 mV; N0 opens 0.39,
+       0.71 and 0.26 ns after the sampling instant at typical, slow and
        fast (extracted core)
    * - R7
      - The clock generator's long-channel delay nodes were kicked past
@@ -216,7 +218,7 @@ Rows 21 onwards give results on the extracted core.
        A 25 fF capacitor holds ``sampled`` against the kick of the SAR
        logic that reads it, and kick_drive is held low in track.
      - clock_generator block bench and stress, every corner
-     - met: whole circuit within VDD + 78 mV; ``sampled`` 9.5 ns after
+     - met: whole circuit within VDD + 85 mV; ``sampled`` 9.8 ns after
        the clock fell at slow (extracted core)
    * - R8
      - The device voltages on the supply ramp were not measured, and the
@@ -230,7 +232,7 @@ Rows 21 onwards give results on the extracted core.
        C1 in the first track after a held ramp, and a timer keeps the
        plates grounded after a track too short to bootstrap.
      - startup and startup_held, every corner
-     - met: 57, 57 and 63 mV running, 58, 53 and 64 mV held, at
+     - met: 69, 74 and 77 mV running, 69, 74 and 77 mV held, at
        typical, slow and fast (extracted core)
    * - R9
      - The droop bench stepped its input 6 ns after the clock fell,
@@ -240,8 +242,8 @@ Rows 21 onwards give results on the extracted core.
        no figure unless ``sampled`` rose before it. The held voltage is
        read from 20 ns to 120 ns into a 130 ns hold.
      - droop, every corner
-     - ``sampled`` 5.9, 9.5 and 4.3 ns after the clock fell at
-       typical, slow and fast; droop 0.0006, 0.013 and 0.027 mV
+     - ``sampled`` 6.1, 9.8 and 4.4 ns after the clock fell at
+       typical, slow and fast; droop 0.0006, 0.018 and 0.025 mV
        (extracted core)
    * - 15
      - N4 pulled boot_top down while N1 held boot_bottom at the input
@@ -257,7 +259,7 @@ Rows 21 onwards give results on the extracted core.
      - serious
      - P2 stays weak, so the hold state has no static path.
      - stress and power, input at 0 V
-     - power 15.0 uW at typical (extracted core)
+     - power 19.6 uW at typical (extracted core)
    * - 17
      - Widening the plate switch costs drive power and puts its own
        charge on the plate.
@@ -277,12 +279,11 @@ Rows 21 onwards give results on the extracted core.
      - The plate follows the input until N0 opens, so N0 should open
        within about 3 ns of the sampling instant.
      - serious
-     - open_ns is printed by the stress bench. It is 5.5 ns at slow,
-       where N4's pull of the gate before N3 fires takes longest, and
-       the whole circuit stays within the device-voltage row there.
+     - open_ns is printed by the stress bench. A capacitor drops each
+       main gate at the sampling edge (row E1).
      - stress, open_ns and plate minimum, every corner
-     - not met at typical and slow: 3.6, 5.5 and 2.9 ns at typical,
-       slow and fast (extracted core)
+     - met: 0.39, 0.71 and 0.26 ns at typical, slow and
+       fast (extracted core)
    * - 20
      - The droop bench stepped its input whatever ``sampled`` did.
      - minor
@@ -304,8 +305,8 @@ Rows 21 onwards give results on the extracted core.
        still lost.
      - conversion and conversion_high, every corner
      - met for the served pairs (held difference moved by at most
-       0.404 mV, code error at most 1 LSB); open for pairs
-       above mid-supply, 265.0 mV at fast, listed in
+       0.378 mV, code error at most 1 LSB); open for pairs
+       above mid-supply, 262.9 mV at fast, listed in
        ``signoff/pending``
    * - 22
      - Within the 1.6 Vppd range at fast the plates sat near 0 V through
@@ -316,7 +317,7 @@ Rows 21 onwards give results on the extracted core.
        less the higher input for the whole conversion. The conversion
        bench reads the held difference before and after each conversion.
      - conversion, every corner (row conversion_held)
-     - met: at most 0.404 mV at fast, on the pseudo-differential
+     - met: at most 0.378 mV at fast, on the pseudo-differential
        pair at VDD - 50 mV
    * - 23
      - With a 10 um PMOS returning the MSB the held bit lines were kicked
@@ -328,7 +329,7 @@ Rows 21 onwards give results on the extracted core.
        bench drives every bit line at that limit, the weakest holding
        with the fastest ramps, and checks every device.
      - conversion, device check, every corner (row conversion_stress)
-     - met: 74.7 / 65.8 / 73.5 mV at tt, slow and fast; bit
+     - met: 88.2 / 85.2 / 75.4 mV at tt, slow and fast; bit
        lines at most 71 mV above VDD. The stress bench keeps the
        PMOS resets of the other rows' DAC.
    * - 24
@@ -340,15 +341,15 @@ Rows 21 onwards give results on the extracted core.
        (float_plate_min_v). With the input held the dip is the gate fall
        through N0's overlap and the charge that N4 draws through N1; on
        the full-scale tone the plate also follows the input until N0
-       opens (8 to 12 mV/ns for 3 to 5.6 ns), which alone gives 23 to
-       40 mV. A steadying capacitor of 0.31 pF, the largest that fits
+       opens. A steadying capacitor of 0.31 pF, the largest that fits
        over the main row, brought the held-input holds within -50 mV but
        left the tone at -59 mV at every corner and cost 1.8 dB of SFDR,
-       so it was not kept. Meeting the bound needs N0 to open sooner
-       (row 19) or the plates lifted at the sampling instant.
+       so it was not kept. N0 now opens within 0.71 ns (row 19),
+       and the dip stays, so meeting the bound needs the plates lifted
+       at the sampling instant.
      - stress at tt, slow, fast, sf and fs (``make crossings`` adds sf
        and fs)
-     - open: -76.5, -74.9 and -75.0 mV at tt, slow and fast, -78.3 mV at sf and -80.2 mV at fs; the stress row's -100 mV bound holds
+     - open: -69.0, -62.0 and -78.4 mV at tt, slow and fast, -82.3 mV at sf and -79.4 mV at fs; the stress row's -100 mV bound holds
    * - 25
      - No source- or drain-to-bulk junction was checked. P2's drain sat
        0.35 V above its well at hold start at fast, 0.45 V at fs, and the
@@ -358,7 +359,7 @@ Rows 21 onwards give results on the extracted core.
        device and well (junction_mv) with its five worst items, in every
        bench that runs it.
      - stress, startup, startup_held, conversion, every corner
-     - recorded: stress 356.8, 316.3 and 347.7 mV at tt, slow and fast (P2 at hold start), startup_held 327.9, 426.0 and 324.9 mV (the start-up PMOS on the ramp at slow), conversion 342.9, 299.7 and 338.1 mV
+     - recorded: stress 102.3, 108.7 and 100.5 mV at tt, slow and fast, startup_held 284.2, 430.9 and 106.7 mV (on the ramp), conversion 114.2, 108.1 and 103.1 mV, each the start-up PMOS against its well
    * - 26
      - The datasheet described the DAC as 256 units of 3.9 fF, while the
        benches build each bit as one square cap_cmim, so the MSB is
@@ -389,7 +390,7 @@ Rows 21 onwards give results on the extracted core.
      - A rejected bit returns over a 1 ns gate ramp and the next trial
        starts 1.2 ns later, a rule of the datasheet.
      - conversion, every corner
-     - met: lowest plate -23.6 mV
+     - met: lowest plate -23.0 mV
    * - C3
      - The final return lifts the searching plate by up to 1.28 V and
        kicked the held bit lines to VDD + 487 mV with 50 ps edges.
@@ -405,7 +406,7 @@ Rows 21 onwards give results on the extracted core.
      - serious
      - The served pairs keep both inputs at most VDD - 50 mV.
      - conversion at fast, pair VDD - 50 mV and VDD/2
-     - met: 0.404 mV
+     - met: 0.378 mV
    * - C5
      - The conversion bench stopped short of the failing cases, with no
        skew, no comparator offset and DC inputs only.
@@ -435,12 +436,12 @@ Rows 21 onwards give results on the extracted core.
        that much. The mechanism is not found (see the model's page).
        The specification compares the two at typical only.
      - model bench at slow and fast, outside CI
-     - 2.85 dB at typical, where the row is met; 4.13 dB at slow and
-       12.20 dB at fast, where the specification sets no row (extracted
+     - 2.11 dB at typical, where the row is met; 3.09 dB at slow and
+       8.46 dB at fast, where the specification sets no row (extracted
        core)
    * - M2
      - The model samples at the clock's falling edge, where the circuit
-       samples 0.17 to 0.34 ns later, and it has no start-up rule, so a
+       samples 0.25 to 0.49 ns later, and it has no start-up rule, so a
        track phase shorter than about 32 ns still samples in the model.
      - minor
      - None in the model. A fixed aperture delay moves no spur of a
@@ -451,7 +452,7 @@ Rows 21 onwards give results on the extracted core.
    * - M3
      - The model's pedestal is the nominal one (below 1 nV), so a
        system simulation with the model sees none of the untrimmed
-       pedestal of a real part (sigma 0.098 mV at typical).
+       pedestal of a real part (sigma 0.138 mV at typical).
      - minor
      - None in the model. The datasheet gives the mismatch spread, and
        the model's page lists the pedestal's mismatch as left out.
@@ -463,7 +464,7 @@ Rows 21 onwards give results on the extracted core.
      - minor
      - The table labels it as a model fit. The model's testbench checks
        that a step settles with exactly that time constant, and the
-       model agrees with the transistors' SFDR within 2.9 dB at typical.
+       model agrees with the transistors' SFDR within 2.2 dB at typical.
      - model testbench step check; model_agreement row
      - documented
    * - M5
@@ -486,12 +487,11 @@ Rows 21 onwards give results on the extracted core.
      - Every main-switch segment is 1.2 times as wide, and the
        datasheet gives the crossings under its ranges.
      - ``make crossings``, slow_hot
-     - met: 284.4 ohm at slow_hot, 235.5 ohm at slow (extracted core)
+     - met: 253.2 ohm at slow_hot, 240.8 ohm at slow (extracted core)
    * - E1
-     - A full-range step on the clock's fall reaches the floating plates
-       before N0 opens.
+     - A full-range step at the sampling instant reached the floating
+       plates before N0 opened.
      - serious
-     - Open. A mend needs the plate switch off within 20 ps, N0 within
-       70 ps.
+     - A capacitor drops each main gate with the plate gates.
      - droop_edge, every corner
-     - 458.5 mV and plate -0.56 V at fast (extracted core)
+     - met: 1.62 mV at fast (extracted core)

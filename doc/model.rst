@@ -128,19 +128,19 @@ The values below come from ``make model-parameters`` on the extracted core.
      - 18.0
    * - R at mid-supply, side P / N (ohm)
      - resistance
-     - 126.4 / 126.8
-     - 174.7 / 175.7
-     - 123.6 / 123.8
+     - 127.1 / 127.2
+     - 177.8 / 177.9
+     - 122.8 / 122.9
    * - slope of R, side P / N (ohm/V)
      - resistance
-     - 45.6 / 45.7
-     - 97.0 / 97.7
-     - 27.3 / 27.4
+     - 46.7 / 46.8
+     - 100.5 / 100.6
+     - 26.7 / 26.7
    * - curvature of R, side P / N (ohm/V\ :sup:`2`)
      - resistance
-     - 6.99 / 7.30
-     - 22.7 / 24.5
-     - 2.49 / 2.79
+     - 7.97 / 8.08
+     - 26.0 / 26.2
+     - 2.97 / 2.90
    * - pedestal (mV)
      - pedestal
      - 0.0000
@@ -149,13 +149,13 @@ The values below come from ``make model-parameters`` on the extracted core.
    * - droop (ppm of the held differential per ns)
      - droop
      - 0.0077
-     - -0.169
-     - 0.343
+     - -0.237
+     - 0.326
    * - ``sampled`` delay (ns)
      - droop
-     - 5.904
-     - 9.483
-     - 4.301
+     - 6.105
+     - 9.824
+     - 4.444
 
 The pedestal bench has no mismatch at the nominal corners, so its figure
 is a fraction of a nanovolt there.
@@ -209,46 +209,54 @@ bench run once outside CI (``signoff sim signoff/amethyst.toml model
      - Model spur phase (deg)
      - Transistor spur phase (deg)
    * - tt
-     - 100.07
-     - 102.91
-     - 2.85
-     - -93.36
-     - -106.72
+     - 98.96
+     - 96.86
+     - 2.11
+     - -93.23
+     - -50.84
    * - slow
-     - 88.77
-     - 92.89
-     - 4.13
-     - -94.82
-     - -92.35
+     - 87.86
+     - 84.77
+     - 3.09
+     - -94.75
+     - -43.07
    * - fast
-     - 109.91
-     - 97.71
-     - 12.20
-     - -93.01
-     - -65.62
+     - 108.83
+     - 100.37
+     - 8.46
+     - -92.74
+     - -146.68
 
 At every corner the largest spur of both is the third harmonic on bin 29.
 The phase is that of the spur against the cube of the tone. A lag of the
 held sample that grows at both ends of the range puts the third harmonic
 near -90 degrees, and a memoryless cubic puts it at 0 or 180 degrees.
 
-At typical and slow both third harmonics are mostly lags from the
-curvature of the main switch resistance, and the model's is 1.39 and
-1.61 times the transistors'. A run of the full-scale tone that records
-side P in track, made on the circuit before the main switch was last
-widened, shows two effects that the DC resistance sweep cannot see. The
-main gate lags its input by about 0.3 ns (the gate-to-input voltage
+The model's third harmonic is a lag at every corner, from the curvature
+of the main switch resistance. Since the main gates are dropped at the
+sampling edge the transistors' is not: at typical and slow its phase is
+-51 and -43 degrees, so it holds a memoryless part about as large as its
+lag, and the transistors' SFDR fell from 102.91 to 96.86 dB at typical
+and from 92.89 to 84.77 dB at slow. A slower drop edge (a 1 um pull-down
+on drop instead of 4 um, run once at typical) gave 97.68 dB, so the added
+part does not come from the drop edge itself, and its cause is not found.
+Before the gate drop both third harmonics were mostly lags at typical and
+slow, and the model's was 1.39 and 1.61 times the transistors'. A run of
+the full-scale tone that records side P in track, made on the circuit
+before the main switch was last widened, showed two effects that the DC
+resistance sweep cannot see. The main gate lags its input by about 0.3 ns (the gate-to-input voltage
 falls 3.1 mV for every 10 V/us of input slope at typical), and the gate
 drive also depends on the input at the start of that track phase (by
 about -6.5 mV/V). To first order both move the resistance by an odd
 function of the signal, so they add second and memoryless third
-harmonics but no lag, and neither explains the difference. Its cause is
-still open.
+harmonics but no lag, and neither explained the difference, whose cause
+was not found.
 
-At the fast corner the transistors' third harmonic has a lag part about
-3.7 times the model's and a memoryless part about 1.7 times the model's
-whole third harmonic, so the model misses a mechanism there. Its fast
-curves below overstate the SFDR by about 12 dB at 4.84 MHz, and the
+At the fast corner, on the circuit before the gate drop, the
+transistors' third harmonic had a lag part about 3.7 times the model's
+and a memoryless part about 1.7 times the model's whole third harmonic,
+so the model misses a mechanism there. With the gate drop its fast
+curves below overstate the SFDR by about 8.5 dB at 4.84 MHz, and the
 datasheet says so beside them. The resistance sweep with no test current
 was run once at fast, on the circuit before the main switch was last
 widened, to look for leakage into the bit lines in track. It left the
@@ -258,8 +266,8 @@ missing harmonic.
 
 A copy of the fast SFDR deck that also reads the differential input node
 (after the source resistors) and the differential DAC voltage (bit line
-7 less top plate) at each sampling instant was run once on the committed
-circuit and is not kept. At the instant the DAC holds the third
+7 less top plate) at each sampling instant was run once on the circuit
+before the gate drop and is not kept. At the instant the DAC holds the third
 harmonic at -103.4 dBc, against -109.9 dBc in the model, and 10 ns into
 hold, once the bottom plates are back at VDD, the top plates hold it at
 -96.7 dBc. So most of the excess arises after the sampling instant, as
@@ -295,25 +303,25 @@ Every figure in this section comes from the model.
      - slow
      - fast
    * - 0.100 MHz
-     - 133.75
-     - 122.44
-     - 143.59
+     - 132.65
+     - 121.53
+     - 142.51
    * - 0.999 MHz
-     - 113.77
-     - 102.46
-     - 123.61
+     - 112.67
+     - 101.55
+     - 122.53
    * - 4.001 MHz
-     - 101.72
-     - 90.41
-     - 111.56
+     - 100.62
+     - 89.50
+     - 110.48
    * - 4.841 MHz
-     - 100.06
-     - 88.76
-     - 109.91
+     - 98.97
+     - 87.85
+     - 108.83
    * - 4.900 MHz
-     - 99.96
-     - 88.66
-     - 109.80
+     - 98.86
+     - 87.75
+     - 108.73
 
 .. list-table:: Model SFDR (dB) at 4.841 MHz
    :header-rows: 1
@@ -354,7 +362,7 @@ What the model leaves out
 The model has no noise, no mismatch (so its pedestal is the nominal one,
 below 1 nV), no feedthrough of the input in hold and no signal-dependent
 charge injection. It samples at the clock's falling edge, where the
-circuit samples 0.17 to 0.34 ns later as the plate switches open, and it
+circuit samples 0.25 to 0.49 ns later as the plate switches open, and it
 samples after any track phase, where the circuit keeps the plates
 grounded after a track shorter than about 32 ns at the slow corner. It
 leaves out the nonlinear junction capacitance on the top plate in hold,

@@ -14,20 +14,29 @@ set sizes {
     n1      {nmos 1    0.13 1}
     n2      {nmos 0.3  0.13 1}
     n1b     {nmos 0.3  0.13 1}
-    p2      {pmos 0.18 0.85 1}
+    p2      {pmos 0.33 0.85 1}
     p2b     {pmos 0.5  0.13 1}
-    n3b     {nmos 1.5  0.13 1}
+    n3b     {nmos 6    0.13 3}
     n3      {nmos 0.2  0.35 1}
     n3c     {nmos 0.5  0.13 1}
     keeper  {pmos 0.15 2    1}
-    n4      {nmos 1.2  0.5  1}
+    n4      {nmos 1.8  0.5  1}
     n5      {nmos 0.15 0.5  1}
     pstart  {pmos 0.15 1    1}
-    cb      {cmim 20   20}
+    drop_n  {nmos 4    0.13 2}
+    drop_p  {pmos 1    0.13 1}
+    drop_b_p {pmos 2   0.13 1}
+    drop_b_n {nmos 1   0.13 1}
+    n3e     {nmos 1    0.13 1}
+    n3t     {nmos 1.5  0.13 1}
+    n5e     {nmos 1    0.13 1}
+    cb      {cmim 30 30}
     c2      {cmim 3    3}
-    cbottom {cmim 6.3  6.3}
+    cbottom {cmim 11.5 11.5}
     middle_cap {cmim 3 3}
     steady  {cmim 8    8}
+    drop_cap {cmim 4   4}
+    early_stack_cap {cmim 2 2}
 }
 
 # Terminals: drain, gate and source, or top and bottom plate
@@ -53,17 +62,28 @@ set terminals {
     n4      {vdd boost boot_top}
     n5      {boot_bottom hold vss}
     pstart  {boot_top gate vdd}
+    drop_n  {drop early_b vss}
+    drop_p  {drop early_b vdd}
+    drop_b_p {drop_b drop vdd}
+    drop_b_n {drop_b drop vss}
+    n3e     {middle drop_b early_stack}
+    n3t     {early_stack track vss}
+    n5e     {boot_bottom drop_b vss}
     cb      {boot_top boot_bottom}
     c2      {kick_drive kick}
     cbottom {boot_bottom vss}
     middle_cap {middle vss}
     steady  {dac7 vss}
+    drop_cap {gate drop}
+    early_stack_cap {early_stack vss}
 }
 
 # Rows of side P, from the axis outwards. A transistor names the side of
 # its gate strap, and its drain and source straps leave the other way.
 # A tie names its net and strap side. The tie stack also carries the
-# steady capacitor's bottom plate down to Metal1.
+# steady capacitor's bottom plate down to Metal1, and a bridge carries
+# its net from channel G to channel H. drop_b needs one, as the gates of
+# N5e and N3e face opposite channels.
 set row_main {
     {stack vss down}
     {n0_7 up} {n0_6 up} {n0_5 up} {n0_4 up} {n0_3 up}
@@ -73,7 +93,8 @@ set row_main {
 set row_driver {
     {ptap vss up}
     {n1 down} {n5 down} {n2 down} {n1b down} {n3 up} {n3c up}
-    {well vdd {{keeper up} {ntap vdd down} {p2b down}}}
+    {well vdd {{keeper up} {ntap vdd down} {p2b down} {drop_p down} {drop_b_p up}}}
+    {drop_n down} {drop_b_n up} {n5e down} {bridge drop_b both} {n3e up} {n3t up}
     {n3b up}
     {well boot_top {{p2 up} {ntap boot_top both} {pstart down}}}
     {n4 down}
@@ -88,21 +109,21 @@ set unflipped {n0_7 n0_6 n0_5 n0_4 n0_3 n0_2 n0_1 n0_0 n0_d}
 # kick_drive, whose coupling only adds to C2.
 set track_order {
     d {dacd dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 vss in}
-    g {gate boot_top middle vdd vss hold track hold_b boost}
-    h {vss hold vdd in boot_bottom boot_top kick kick_drive}
+    g {gate boot_top middle early_stack vdd vss hold track hold_b boost early_b drop_b}
+    h {vss hold vdd in track drop_b drop boot_bottom boot_top kick kick_drive}
 }
 set wide_nets {in dac7 dac6 dac5 vdd vss}
 
 # Trunks: the input on the left of each side, shared nets on the right
 set left_trunks {in}
-set right_trunks {vss vdd kick_drive hold hold_b track boost}
+set right_trunks {vss vdd kick_drive hold hold_b track boost early_b}
 
 # Port order of the schematic
 set port_order {
     in_p in_n
     dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_pd
     dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dac_nd
-    track hold hold_b kick_drive boost vdd vss
+    track hold hold_b kick_drive boost early_b vdd vss
 }
 
 # Spacing and widths in um
@@ -302,7 +323,7 @@ proc tap_item {net direction} {
 
 proc item_shape {item} {
     lassign $item kind net direction
-    if {$kind in {ptap ntap stack}} {
+    if {$kind in {ptap ntap stack bridge}} {
         return [tap_item $net $direction]
     }
     return [mos_item $kind]
@@ -381,7 +402,14 @@ proc place_row {items y} {
             }
         }
         set x [expr {$cursor - $xmin}]
-        if {$opens} {set well_left [expr {$x + $xmin - 0.05}]}
+        if {$opens} {
+            set well_left [expr {$x + $xmin - 0.05}]
+            set well_half 0.75
+        }
+        if {$well_net != "" && [dict exists $devices $kind]} {
+            lassign [dict get $devices $kind bbox] - cell_low - cell_high
+            set well_half [expr {max($well_half, -$cell_low, $cell_high)}]
+        }
 
         # Draw the transistor or tie, its pads and its vias
         if {$kind in {ptap ntap}} {
@@ -390,6 +418,8 @@ proc place_row {items y} {
             draw_tap ptap $x $y
             foreach layer {m2 m3 m4} {square $layer $x $y 0.4}
             foreach via {via2 via3 via4} {square $via $x $y 0.2}
+        } elseif {$kind == "bridge"} {
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
         } else {
             place [dict get $devices $kind cell] $kind $x $y [expr {$kind in $unflipped}]
         }
@@ -408,10 +438,11 @@ proc place_row {items y} {
         set high [expr {max($high, $y + $ymax)}]
         set cursor [expr {$x + $xmax + $item_gap}]
 
-        # Draw one well over the group and its tie
+        # Draw one well over the group and its tie, as tall as its
+        # tallest transistor's own well
         if {$closes} {
             set well_right [expr {$x + $xmax + 0.05}]
-            rect nwell $well_left [expr {$y - 0.75}] $well_right [expr {$y + 0.75}]
+            rect nwell $well_left [expr {$y - $well_half}] $well_right [expr {$y + $well_half}]
             set last_well_net $well_net
             set last_well_right $well_right
             set cursor [expr {$well_right + $well_gap + $item_gap}]
@@ -590,7 +621,7 @@ proc build_side {} {
         if {[lindex $pin 3] > 0} {lappend below_g [lindex $pin 0]}
     }
     set above_g {}
-    set nets_h {in boot_top boot_bottom kick kick_drive}
+    set nets_h {in boot_top boot_bottom kick kick_drive drop}
     foreach item $row_driver {
         foreach pin [item_pins $item] {
             if {[lindex $pin 3] < 0} {lappend above_g [lindex $pin 0]} else {lappend nets_h [lindex $pin 0]}
@@ -618,30 +649,36 @@ proc build_side {} {
     draw_straps g $into_g $tracks_g
     draw_straps h $into_h $tracks_h
 
-    # Place C2, the Cb bottom-plate load and Cb above channel H, each
-    # plate dropping to its track above the centre of the pins it serves
+    # Place C2, the Cb bottom-plate load, the drop and early stack
+    # capacitors and Cb above channel H, each plate dropping to its track
+    # above the centre of the pins it serves. A plate whose net has no
+    # track in channel H drops on over the driver row to channel G.
     set cap_bottom [expr {$top_h + $cap_lift}]
     set cap_top $cap_bottom
     set x $rows_left
-    foreach cap {c2 cbottom cb} {
+    set into [dict create g $into_g h $into_h]
+    set tracks [dict create g $tracks_g h $tracks_h]
+    foreach cap {c2 cbottom drop_cap early_stack_cap cb} {
         lassign [dict get $devices $cap bbox] left bottom right top
         set centre_x [expr {$x - $left}]
         set centre_y [expr {$cap_bottom - $bottom}]
         place [dict get $devices $cap cell] $cap $centre_x $centre_y 0
         lassign [dict get $terminals $cap] top_net bottom_net
+        set top_channel [expr {[dict exists $tracks_h $top_net] ? "h" : "g"}]
+        set bottom_channel [expr {[dict exists $tracks_h $bottom_net] ? "h" : "g"}]
         set plate_edge [expr {$centre_y + $bottom}]
-        set bottom_x [pin_centre $into_h $bottom_net [expr {$centre_x + $left + 0.3}] \
+        set bottom_x [pin_centre [dict get $into $bottom_channel] $bottom_net [expr {$centre_x + $left + 0.3}] \
             [expr {$centre_x + $right - 0.3}] [expr {$centre_x + 1.0}]]
         set top_low [expr {$centre_x + $left + 1.5}]
         set top_high [expr {$centre_x + $right - 1.5}]
-        set top_x [pin_centre $into_h $top_net $top_low $top_high [expr {$centre_x - 1.5}]]
+        set top_x [pin_centre [dict get $into $top_channel] $top_net $top_low $top_high [expr {$centre_x - 1.5}]]
         if {abs($top_x - $bottom_x) < 1.2} {
             set top_x [expr {$bottom_x - 1.2 >= $top_low ? $bottom_x - 1.2 : $bottom_x + 1.2}]
         }
-        top_plate_drop $top_x $plate_edge [lindex [dict get $tracks_h $top_net] 0]
-        bottom_plate_drop $bottom_x $plate_edge [lindex [dict get $tracks_h $bottom_net] 0]
-        dict lappend reach h/$top_net $top_x
-        dict lappend reach h/$bottom_net $bottom_x
+        top_plate_drop $top_x $plate_edge [lindex [dict get $tracks $top_channel $top_net] 0]
+        bottom_plate_drop $bottom_x $plate_edge [lindex [dict get $tracks $bottom_channel $bottom_net] 0]
+        dict lappend reach $top_channel/$top_net $top_x
+        dict lappend reach $bottom_channel/$bottom_net $bottom_x
         set x [expr {$centre_x + $right + $cap_gap}]
         set cap_top [expr {max($cap_top, $centre_y + $top)}]
     }
@@ -715,7 +752,7 @@ proc build_core {} {
             if {[dict exists $sizes [lindex $member 0]]} {make_mos {*}$member}
         }
     }
-    foreach cap {cb cbottom c2 middle_cap steady} {make_cap $cap}
+    foreach cap {cb cbottom c2 middle_cap steady drop_cap early_stack_cap} {make_cap $cap}
     puts "sampler_core: made [dict size $devices] device cells"
 
     # Build side P, then side N mirrored about the axis at y = 0
@@ -762,7 +799,7 @@ proc build_core {} {
     # them by name even when the layout and the schematic differ
     foreach side {p n} mirror {1 -1} {
         set reach [dict get $side_extent $side reach]
-        foreach net {gate boot_top boot_bottom kick middle} {
+        foreach net {gate boot_top boot_bottom kick middle drop drop_b early_stack} {
             set labelled 0
             foreach channel {g h} {
                 set tracks [dict get $side_extent $side tracks_$channel]
