@@ -475,8 +475,8 @@ tt,slow,fast`` on the committed circuit, and the model row from the
      - 0.0000
      - extracted
    * - Sampled noise, differential (uV rms)
-     - 93.4
-     - 78.7
+     - 93.5
+     - 78.8
      - 113.2
      - extracted, estimate from .noise
    * - SNR of a 1.6 Vppd tone against that noise (dB)
@@ -625,60 +625,61 @@ of both is the third harmonic.
      - slow
      - fast
    * - 16 mVppd (-40 dB)
-     - 166.17
-     - 151.66
-     - 172.08
+     - 177.18
+     - 167.91
+     - 188.58
    * - 50.6 mVppd (-30 dB)
-     - 156.17
-     - 141.66
-     - 162.08
+     - 158.95
+     - 147.91
+     - 168.58
    * - 0.16 Vppd (-20 dB)
-     - 139.96
-     - 128.78
-     - 149.49
+     - 138.95
+     - 127.91
+     - 148.58
    * - 0.40 Vppd (-12 dB)
-     - 123.96
-     - 112.78
-     - 133.51
+     - 122.95
+     - 111.90
+     - 132.59
    * - 0.80 Vppd (-6 dB)
-     - 111.98
-     - 100.78
-     - 121.59
+     - 110.95
+     - 99.89
+     - 120.64
    * - 1.13 Vppd (-3 dB)
-     - 106.01
-     - 94.77
-     - 115.69
+     - 104.96
+     - 93.88
+     - 114.70
    * - 1.43 Vppd (-1 dB)
-     - 102.04
-     - 90.77
-     - 111.82
+     - 100.96
+     - 89.86
+     - 110.78
    * - 1.6 Vppd (0 dB)
-     - 100.06
-     - 88.76
-     - 109.91
+     - 98.97
+     - 87.85
+     - 108.83
    * - 1.8 Vppd
-     - 98.05
-     - 86.71
-     - 107.98
+     - 96.92
+     - 85.79
+     - 106.85
    * - 2.0 Vppd
-     - 96.25
-     - 84.88
-     - 106.28
+     - 95.10
+     - 83.95
+     - 105.10
    * - 2.16 Vppd
-     - 94.94
-     - 83.53
-     - 105.06
+     - 93.77
+     - 82.60
+     - 103.83
    * - rail to rail (2 VDD)
-     - 93.16 (2.4 Vppd)
-     - 83.53 (2.16 Vppd)
-     - 101.99 (2.64 Vppd)
+     - 91.94 (2.4 Vppd)
+     - 82.60 (2.16 Vppd)
+     - 100.59 (2.64 Vppd)
 
 The third harmonic falls by 20 dB a decade of frequency, as a lag in
-track does, and by 40 dB a decade of level. Below -20 dB the largest
-spur is the second harmonic, which the small difference between the two
-sides' fitted resistance leaves. The model has no noise. In a 4096-point
+track does, and by 40 dB a decade of level. It is the largest spur at
+every level and corner except -40 dB at typical, where the second
+harmonic, which the small difference between the two sides' fitted
+resistance leaves, is larger. The model has no noise. In a 4096-point
 spectrum the sampled noise above puts each bin about 109 dB below a
-1.6 Vppd tone at typical, so from about -3 dB down the SFDR of a real
+1.6 Vppd tone at typical, so from about -6 dB down the SFDR of a real
 record is set by the noise rather than by these spurs.
 
 Across the ranges

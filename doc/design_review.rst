@@ -477,7 +477,7 @@ Rows 21 onwards give results on the extracted core.
        unless the main gate drive then agrees with the transient's
        within 10 mV.
      - ``make noise``, every corner
-     - gate drive within 0.012 mV of the transient; 93.4, 78.7 and
+     - gate drive within 0.024 mV of the transient; 93.5, 78.8 and
        113.2 uV rms at typical, slow and fast (extracted core)
    * - M6
      - At ss, 1.08 V and 125 C the track resistance reached 344.9 ohm,

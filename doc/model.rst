@@ -331,30 +331,31 @@ Every figure in this section comes from the model.
      - slow
      - fast
    * - 16 mVppd (-40 dB)
-     - 166.17
-     - 151.66
-     - 172.08
+     - 177.18
+     - 167.91
+     - 188.58
    * - 0.16 Vppd (-20 dB)
-     - 139.96
-     - 128.78
-     - 149.49
+     - 138.95
+     - 127.91
+     - 148.58
    * - 1.6 Vppd (0 dB)
-     - 100.06
-     - 88.76
-     - 109.91
+     - 98.97
+     - 87.85
+     - 108.83
    * - 2.16 Vppd
-     - 94.94
-     - 83.53
-     - 105.06
+     - 93.77
+     - 82.60
+     - 103.83
    * - rail to rail (2 VDD)
-     - 93.16
-     - 83.53
-     - 101.99
+     - 91.94
+     - 82.60
+     - 100.59
 
 The third harmonic falls by 20 dB a decade of frequency, as a lag in
-track does, and by 40 dB a decade of level. Below -20 dB the largest spur
-is the second harmonic, which the small difference between the two sides'
-fitted resistance leaves.
+track does, and by 40 dB a decade of level. It is the largest spur at
+every level and corner except -40 dB at typical, where the second
+harmonic, which the small difference between the two sides' fitted
+resistance leaves, is larger.
 
 What the model leaves out
 -------------------------
