@@ -114,10 +114,7 @@ deck (1.6 Vppd at 4.84375 MHz, 64 coherent samples) at typical for the
 nominal circuit and ten fixed-seed mismatch samples, on the committed
 circuit with the drawn core extracted. The harmonic levels were read from
 the same records with
-``python3 scripts/sfdr.py --dir build/mismatch/out/spec/sfdr/RUN``. The
-run was repeated once the conversion benches and the junction check were
-added, on the same circuit, and gave the same SFDR for the nominal
-circuit and every sample (102.60 dB to 103.24 dB).
+``python3 scripts/sfdr.py --dir build/mismatch/out/spec/sfdr/RUN``.
 
 .. list-table::
    :header-rows: 1
@@ -127,54 +124,54 @@ circuit and every sample (102.60 dB to 103.24 dB).
      - HD2 (dBc)
      - HD3 (dBc)
    * - nominal
-     - 102.91
-     - -162.6
-     - -102.9
+     - 96.86
+     - -162.3
+     - -96.9
    * - sample 1
-     - 103.24
-     - -105.0
-     - -103.2
+     - 97.03
+     - -98.8
+     - -97.0
    * - sample 2
-     - 102.95
-     - -106.8
-     - -103.0
+     - 96.80
+     - -101.0
+     - -96.8
    * - sample 3
-     - 102.81
-     - -129.0
-     - -102.8
+     - 96.84
+     - -103.9
+     - -96.8
    * - sample 4
-     - 102.72
-     - -108.8
-     - -102.7
+     - 96.69
+     - -109.2
+     - -96.7
    * - sample 5
-     - 103.21
-     - -110.0
-     - -103.2
+     - 96.89
+     - -106.7
+     - -96.9
    * - sample 6
-     - 102.60
-     - -112.2
-     - -102.6
+     - 96.31
+     - -105.3
+     - -96.3
    * - sample 7
-     - 103.24
-     - -116.5
-     - -103.2
+     - 96.80
+     - -115.4
+     - -96.8
    * - sample 8
-     - 102.94
-     - -108.9
-     - -102.9
+     - 96.82
+     - -119.6
+     - -96.8
    * - sample 9
-     - 102.89
-     - -106.0
-     - -102.9
+     - 96.94
+     - -114.8
+     - -96.9
    * - sample 10
-     - 102.96
-     - -115.6
-     - -103.0
+     - 96.53
+     - -102.3
+     - -96.5
 
-Mismatch leaves the third harmonic where it is, 102.6 dB to 103.2 dB
-below the tone (sigma 0.22 dB as the sign-off prints it), and it still
+Mismatch leaves the third harmonic where it is, 96.3 dB to 97.0 dB
+below the tone (sigma 0.21 dB as the sign-off prints it), and it still
 sets the SFDR in every sample. The second harmonic, which cancels
-between the sides in the nominal circuit (-162.6 dBc), returns with
-mismatch to between -129.0 dBc and -105.0 dBc. In the worst sample it
-comes within 1.8 dB of the third harmonic. The worst SFDR is 102.60 dB
+between the sides in the nominal circuit (-162.3 dBc), returns with
+mismatch to between -119.6 dBc and -98.8 dBc. In the worst sample it
+comes within 1.8 dB of the third harmonic. The worst SFDR is 96.31 dB
 against the 64 dB limit.

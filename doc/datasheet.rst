@@ -485,12 +485,12 @@ tt,slow,fast`` on the committed circuit, and the model row from the
      - 74.0
      - extracted, estimate
    * - SFDR over 10 mismatch samples, 1.6 Vppd at 4.84 MHz (dB)
-     - 102.60 to 103.24
+     - 96.31 to 97.03
      -
      -
      - extracted
    * - Second harmonic over the same samples (dBc)
-     - -129.0 to -105.0
+     - -119.6 to -98.8
      -
      -
      - extracted

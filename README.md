@@ -69,7 +69,7 @@ Other figures of the same runs:
 | Floating plate's lowest voltage before `sampled` rises (stress bench) | -69.0 mV | -62.0 mV | -78.4 mV |
 | Worst forward junction (stress bench, the start-up PMOS against its well) | 102.3 mV | 108.7 mV | 100.5 mV |
 
-N0 opens within 0.71 ns of the sampling instant at every corner, because each main gate is pulled down through a capacitor as the plate gates fall. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 7ac2c49, with an empty HOME) took 1553 s, 25.9 minutes, on this machine while other runs shared it: 130 s of measurement tests, 1269 s for the rows of `signoff/amethyst.toml` and 81 s for its faults, and about a minute and a half for `signoff/sampler_core.toml`. `signoff/sampler_core.toml` ended in SIGNOFF PASS and `signoff/amethyst.toml` in SIGNOFF OPEN, with only the two conversion rows of `signoff/pending` open. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (102.60 dB to 103.24 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. The droop and device-voltage rows of the specification are met as their benches run them, with the input stepping once `sampled` is high, and also with the full-range step starting at the sampling instant, which the specification's droop row describes ("at the start of hold"): the droop_edge bench reads the figures in the table. `doc/design_notes.rst` records how the step first lost the sample, the three attempts at a mend and the one that is now in the IP. `signoff/pending` also lists the two conversion rows of the pairs that the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN.
+N0 opens within 0.71 ns of the sampling instant at every corner, because each main gate is pulled down through a capacitor as the plate gates fall. The SFDR deck with the extracted core took 819 CPU seconds at typical, or 12.4 s per clock period over its 66 periods (`/usr/bin/time` on the deck that the sign-off wrote, beside other runs on the same machine, measured before the main switch was last widened). CI (`.ci/run` on a clean clone of commit 7ac2c49, with an empty HOME) took 1553 s, 25.9 minutes, on this machine while other runs shared it: 130 s of measurement tests, 1269 s for the rows of `signoff/amethyst.toml` and 81 s for its faults, and about a minute and a half for `signoff/sampler_core.toml`. `signoff/sampler_core.toml` ended in SIGNOFF PASS and `signoff/amethyst.toml` in SIGNOFF OPEN, with only the two conversion rows of `signoff/pending` open. Rerun at ten times tighter reltol and chgtol (`make tolerance`, on the circuit of the first commit and not repeated since), the SFDR moved from 104.22 dB to 104.20 dB. The SFDR over ten mismatch samples (96.31 dB to 97.03 dB) and each block's bench at the crossings of the ranges, sf and fs among them, are in `doc/crossings.rst`. The behavioural model and its long records are described in `doc/model.rst`. Between the sampling instant and `sampled` the floating plate dips below the plan's -50 mV bound at every corner (design review, row 24), while the stress row's -100 mV bound holds. The droop and device-voltage rows of the specification are met as their benches run them, with the input stepping once `sampled` is high, and also with the full-range step starting at the sampling instant, which the specification's droop row describes ("at the start of hold"): the droop_edge bench reads the figures in the table. `doc/design_notes.rst` records how the step first lost the sample, the three attempts at a mend and the one that is now in the IP. `signoff/pending` also lists the two conversion rows of the pairs that the DAC scheme does not serve yet, and the three blocks that are not drawn or built yet. The configuration therefore ends in SIGNOFF OPEN.
 
 Two faults are planted in the drawn core, each as a patch that the sign-off applies to a copy: the MSB main-switch segment drawn at the size of the next bit (caught by the track resistance row, and moving the model's R(v)), and the keeper left out of the bootstrap driver (caught by the device-voltage row). A third, the P2 well tied to vdd, is caught by LVS in `signoff/sampler_core.toml`.
 
