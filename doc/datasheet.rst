@@ -445,6 +445,9 @@ tt,slow,fast`` on the committed circuit, and the model row from the
 ``model`` bench of the same configuration. CI repeats every one of them
 (``signoff run signoff/amethyst.toml``).
 
+The power row is set at typical. At the fast corner the IP draws
+27.0 uW, above the 25 uW that the row allows at typical.
+
 .. list-table:: Other figures
    :header-rows: 1
    :widths: 40 12 12 12 24

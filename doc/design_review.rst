@@ -15,7 +15,9 @@ C1 to C6 from one review of the switching scheme that answers them,
 read against the specification and the plan before the benches were
 changed. Row E1 comes from running a full-range input step at the
 start of hold.
-Rows 21 onwards give results on the extracted core.
+Rows 21 onwards give results on the extracted core. A figure for named
+devices on the extracted core was read from the stress bench's records
+at each corner (gate-source, gate-drain and drain-source).
 
 .. list-table::
    :header-rows: 1
