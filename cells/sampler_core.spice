@@ -65,14 +65,14 @@ xkeeper middle hold vdd vdd sg13_lv_pmos w=0.15u l=2u
 xdrop_n drop early_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; falls with the plate gates
 xdrop_p drop early_b vdd vdd sg13_lv_pmos w=1u l=0.13u      ; holds drop at VDD as the gate is bootstrapped
 xdrop_cap gate drop cap_cmim w=4u l=4u                     ; 25 fF, about half of the gate's swing
-xdrop_b_p drop_b drop vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdrop_b_n drop_b drop vss vss sg13_lv_nmos w=1u l=0.13u
+xdrop_b_p drop_b drop vdd vdd sg13_lv_pmos w=2u l=0.13u    ; wide, so drop_b is not kicked above VDD at the start of track
+xdrop_b_n drop_b drop vss vss sg13_lv_nmos w=1u l=0.13u    ; half the PMOS, its fall at track start is not timed
 xn3e middle drop_b early_stack vss sg13_lv_nmos w=1u l=0.13u ; a sixth of N3b, so the gate keeps pace with the midpoint
 xn3t early_stack track vss vss sg13_lv_nmos w=1.5u l=0.13u ; cut off once hold takes over
 xearly_stack_cap early_stack vss cap_cmim w=2u l=2u        ; 6 fF, keeps the drop_b fall from kicking the stack below vss
 * N5e lowers boot_bottom with the gate, so that boot_top follows and P2
 * and the start-up PMOS stay within VDD.
-xn5e boot_bottom drop_b vss vss sg13_lv_nmos w=1u l=0.13u
+xn5e boot_bottom drop_b vss vss sg13_lv_nmos w=1u l=0.13u  ; 0.3 um left P2 at VDD + 349 mV at fast
 
 * Cb recharge
 * N4 is long because its current spreads least over the corners there.
