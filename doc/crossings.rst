@@ -29,7 +29,7 @@ ramp.
      - Process, supply, temperature, passives
      - Clock generator stress (mV), ``sampled`` after early_b (ns)
      - Start-up stress, clock held (mV)
-     - Track resistance (ohm), ratio
+     - Track resistance (ohm), ratio on the levels k VDD/11
      - Droop (mV)
      - Device voltage less VDD (mV), N0 open (ns)
    * - slow_hot
@@ -82,12 +82,17 @@ ramp.
      - 0.0005
      - 84.4, 0.30
 
-Every block works at every crossing: no late track phase on the ramp,
-``sampled`` within 10 ns, and every device within VDD + 100 mV. Two
-crossings first missed the device-voltage row and were mended (see the
-design notes, "Crossings of the ranges"): slow_hot at VDD + 119 mV (N3b
-at the start of hold) and slow_best_passives at VDD + 100.2 mV (the
-plate switch's midpoint at the start of track).
+Every block works at every crossing as these benches run it: no late
+track phase on the ramp, ``sampled`` within 10 ns, and every device
+within VDD + 100 mV. Two cases that they do not run fail, the level
+shifter's first edge after a long-held clock at fast_worst_passives and
+the resistance ratio at the range ends at slow_best_passives (see the
+datasheet, "Across the ranges").
+
+The benches first missed the device-voltage row at two crossings, which
+were mended (see the design notes, "Crossings of the ranges"): slow_hot
+at VDD + 119 mV (N3b at the start of hold) and slow_best_passives at
+VDD + 100.2 mV (the plate switch's midpoint at the start of track).
 
 The table is one run of all seven crossings on the committed circuit,
 with the gate drop at the sampling edge (``make crossings``). The stress

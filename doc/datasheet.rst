@@ -39,7 +39,7 @@ Operating conditions
      - 10 MHz, 50 % duty, rail-to-rail CMOS edges
      -
    * - Input of each side
-     - 0 V to VDD
+     - 0 V to VDD, stepping only in hold (see Timing)
      - VDD/2
    * - Differential input swing
      - up to 2 VDD (rail to rail)
@@ -208,6 +208,19 @@ tt,slow,fast``).
 The hold phase that your SAR logic can use runs from the rise of
 ``sampled`` to the next rising clock edge, at least 40 ns at 10 MS/s.
 
+The input may move smoothly in track, as a full-scale tone near Nyquist
+does, but it may step only in hold, from the sampling instant until the
+clock rises. The sampling instant, when both plate gates have fallen
+below 0.3 V, comes 0.47, 0.76 and 0.32 ns after the clock pin falls
+through VDD/2 at tt, slow and fast. Give a step of the full range an edge
+of 1 ns or slower. A 1.6 Vppd step with a 1 ns edge that starts at the
+sampling instant moves the held difference by 0.022, 0.0001 and 1.62 mV
+(droop_edge bench, extracted core), because each main gate is pulled
+down with the plate gates. A step during track, or a full-range step
+with a faster edge at the sampling instant, takes devices above VDD +
+100 mV (copies of the stress and droop_edge benches with those steps,
+not in the project).
+
 The held sample is read on the top plates. Once every bottom plate is
 back at VDD, each top plate holds VDD less the sampled input of its
 side, so the differential has the opposite sign of the input and about
@@ -215,7 +228,10 @@ side, so the differential has the opposite sign of the input and about
 
 After power-up the bootstrap capacitors charge while the clock is low,
 and a start-up PMOS charges them whenever a main gate is low, so the
-switch conducts in the first full track phase after VDD reaches 1.08 V.
+switch conducts in the first full track phase after VDD reaches 1.08 V
+on a 10 us supply ramp. On a 100 ns ramp at the slow corner (a copy of
+the start-up bench, not in the project) the first track phase fails, because Cb and the pump have had too little time to
+charge, and the switch conducts from the second.
 A track phase shorter than about 32 ns at the slow corner counts as a
 start-up phase, in which the plates stay grounded and ``sampled`` stays
 low through the hold that follows. At 10 MS/s every track phase is long
@@ -298,15 +314,6 @@ also lets go of the lines with enough channel charge to lift them past
 VDD + 100 mV. With these drivers the MSB line falls in about 0.15 ns
 (10-90 %) in a trial and rises in 0.25 to 0.73 ns over the corners.
 
-The input may step from the sampling instant on, when both plate gates
-have fallen below 0.3 V, 0.47, 0.76 and 0.32 ns after the clock
-pin falls through VDD/2 at tt, slow and fast. A step of the full 1.6 Vppd
-range with a 1 ns edge that starts there moves the held difference by
-0.022, 0.0001 and 1.62 mV (droop_edge bench, extracted core),
-because each main gate is pulled down with the plate gates and the main
-switches open within 0.71 ns of the sampling instant. Input that
-moves before the sampling instant is sampled.
-
 .. list-table:: Conversion of the served pairs (extracted core)
    :header-rows: 1
    :widths: 46 18 18 18
@@ -379,7 +386,7 @@ with estimated wire loads.
      - 240.75
      - 142.00
      - extracted
-   * - Resistance max/min over 1.6 Vppd
+   * - Resistance max/min on the levels k VDD/11 within 1.6 Vppd
      - at most 1.6, slow
      - 1.326
      - 1.477
@@ -674,7 +681,14 @@ of both is the third harmonic.
    * - rail to rail (2 VDD)
      - 91.94 (2.4 Vppd)
      - 82.60 (2.16 Vppd)
-     - 100.59 (2.64 Vppd)
+     - not valid (2.64 Vppd)
+
+The fast corner's rail-to-rail entry is not valid. On transistors (a
+copy of the SFDR deck at 2.64 Vppd, not in the project) a rail-to-rail
+tone at the fast corner fails the specification's 64 dB.
+With one input near VDD its top plate rests near vss in hold, where the
+plate switch's upper device has no negative gate-source voltage and
+leaks from its midpoint at 125 C. The model has no such leak.
 
 The third harmonic falls by 20 dB a decade of frequency, as a lag in
 track does, and by 40 dB a decade of level. It is the largest spur at
@@ -693,7 +707,23 @@ block was also run at seven crossings of the ranges (``make
 crossings``): ss at 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and
 -40 C, each process with the other extreme of the passives, and sf and
 fs at 1.32 V, -40 C with best-case passives. Every block works at each
-of them, and every row that those benches measure holds there.
+of them, and every row that those benches measure holds there as they
+run it. Two cases that they do not run fail at a crossing:
+
+- At ff, 1.32 V, 125 C with worst-case passives, the first clock edge
+  after the clock has been held low for long enough that boost has
+  leaked back to VDD (3 ms) takes the level shifter's M1 above VDD +
+  100 mV from gate to source. The stress bench starts from power-on and
+  has no such edge. At the fast corner the same edge stays within the
+  limit.
+- At ss, 1.08 V, -40 C with best-case passives, the track-resistance
+  ratio over the whole 1.6 Vppd range, range ends included, exceeds 1.6.
+  The resistance bench reads levels of k VDD/11, the nearest of which
+  lie 56 mV inside the range ends, and there it reads 1.503. At the slow
+  corner the ratio over the whole range stays within 1.6.
+
+Both come from copies of the stress and resistance benches changed for
+these cases, not in the project.
 
 .. list-table:: Worst figures over the seven crossings (extracted)
    :header-rows: 1
@@ -705,7 +735,7 @@ of them, and every row that those benches measure holds there.
    * - Track resistance (ohm)
      - 253.2
      - ss, 1.08 V, 125 C
-   * - Resistance max/min over 1.6 Vppd
+   * - Resistance max/min on the levels k VDD/11 within 1.6 Vppd
      - 1.503
      - ss, 1.08 V, -40 C, best-case passives
    * - Differential droop over 100 ns (mV)

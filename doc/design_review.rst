@@ -497,3 +497,11 @@ at each corner (gate-source, gate-drain and drain-source).
      - A capacitor drops each main gate with the plate gates.
      - droop_edge, every corner
      - met: 1.62 mV at fast (extracted core)
+   * - E2
+     - Steps in track, a 100 ns supply ramp, a rail-to-rail tone at fast
+       and two crossing cases fail where the datasheet set no rule or
+       claimed a pass.
+     - minor
+     - The datasheet names each.
+     - copies of the benches, outside CI
+     - stated, not mended

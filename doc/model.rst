@@ -349,7 +349,7 @@ Every figure in this section comes from the model.
    * - rail to rail (2 VDD)
      - 91.94
      - 82.60
-     - 100.59
+     - not valid
 
 The third harmonic falls by 20 dB a decade of frequency, as a lag in
 track does, and by 40 dB a decade of level. It is the largest spur at
@@ -366,7 +366,10 @@ charge injection. It samples at the clock's falling edge, where the
 circuit samples 0.25 to 0.49 ns later as the plate switches open, and it
 samples after any track phase, where the circuit keeps the plates
 grounded after a track shorter than about 32 ns at the slow corner. It
-leaves out the nonlinear junction capacitance on the top plate in hold,
-which is 6.8 fF at 0 V and 5.4 fF at 1.2 V at typical, and the estimated
+leaves out the plate switch's leakage at 125 C with a top plate near
+vss, so its fast rail-to-rail record is not valid (see the datasheet,
+"SFDR against input frequency and amplitude"). It also leaves out the
+nonlinear junction capacitance on the top plate in hold, which is
+6.8 fF at 0 V and 5.4 fF at 1.2 V at typical, and the estimated
 wire loads of the top level. It lumps the nine main-switch segments into one switch, which changes the
 third harmonic by about 1 % because each segment is sized with its bit.

@@ -40,7 +40,7 @@ Every bench simulates the drawn core extracted, with the clock generator, the le
 |---|---|---|---|---|---|
 | SFDR, 1.6 Vppd at 4.84 MHz | at least 64 dB (70 dB stretch) | 96.86 dB | 84.77 dB | 100.37 dB | extracted |
 | Track resistance | at most 300 ohm, slow | 158.45 ohm | 240.75 ohm | 142.00 ohm | extracted |
-| Resistance max/min over the signal range | at most 1.6, slow | 1.326 | 1.477 | 1.140 | extracted |
+| Resistance max/min on the levels k VDD/11 within the signal range | at most 1.6, slow | 1.326 | 1.477 | 1.140 | extracted |
 | Differential pedestal, mean of 30 mismatch samples | within 1 mV, typical | -0.006 mV | | | extracted, inputs at mid-supply |
 | Differential pedestal, sigma | at most 1.5 mV, typical | 0.138 mV | | | extracted |
 | Differential droop over 100 ns | at most 2 mV | 0.0006 mV | 0.0184 mV | 0.0253 mV | extracted |
@@ -113,7 +113,7 @@ The DAC must follow these rules, or its plates are pushed below vss or its bit l
 - Convert with one-sided trial switching: the side with the higher top plate tries its bits from VDD to vss while the other side stays at VDD, and a rejected bit returns at least 1.2 ns before the next trial. Monotonic switching loses the sample for any input common mode above VDD/2.
 - Hold every bit line at least as stiffly as an inverter with 0.25 um of PMOS and 0.125 um of NMOS per 3.9 fF unit, and ramp the drivers' gates over at least 0.5 ns for a trial, 1 ns for a return and 2 ns for the final return, and with a 0.5 ns time constant when the lines are taken and let go. Take the floating lines with at most an eighth of each driver's PMOS and switch in the rest once they are at VDD.
 - Return every bottom plate to VDD before the clock rises, and hold it there until `sampled` falls.
-- Step the input no earlier than the sampling instant, 0.47 ns after the clock falls at typical (0.32 to 0.76 ns over the corners). A full-range step with a 1 ns edge may start there.
+- Step the input only in hold, from the sampling instant (0.47 ns after the clock falls at typical, 0.32 to 0.76 ns over the corners) until the clock rises, and give a full-range step an edge of 1 ns or slower. A step during track, or a faster full-range edge at the sampling instant, takes devices above VDD + 100 mV.
 
 The scheme serves every pair with both inputs at most VDD - 50 mV whose common mode is at most VDD/2, or whose lower input is at most VDD/2 with a difference below VDD/2. That includes the 1.6 Vppd range and pseudo-differential use (one input at VDD/2). Other pairs, those with both inputs above VDD/2 among them, are not served yet and stand in `signoff/pending`.
 
