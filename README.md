@@ -1,6 +1,6 @@
 # amethyst-sampler
 
-amethyst-sampler is a differential bootstrapped track-and-hold for a 10 MS/s SAR ADC whose capacitive DAC holds 1 pF on each side. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 V to 1.32 V at -40 C to 125 C. Each side samples anywhere between the rails through an NMOS main switch whose gate is driven by the improved bootstrapped switch of Steensgaard (Bootstrapped Low-Voltage Analog Switches, ISCAS 1999, section 3.2), so no device needs more than VDD across it. The sampling instant is set by a bottom-plate switch on each DAC top plate, which opens before the main switches. A capacitor pulls each main gate down at the same edge, so the main switches open within 0.71 ns and an input step from the sampling instant on leaves the held sample alone.
+amethyst-sampler is a differential bootstrapped track-and-hold for a 10 MS/s SAR ADC whose capacitive DAC holds 1 pF on each side. It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 V to 1.32 V at -40 C to 125 C. Each side samples anywhere between the rails through an NMOS main switch whose gate is driven by the improved bootstrapped switch of Steensgaard (Bootstrapped Low-Voltage Analog Switches, ISCAS 1999, section 3.2), so no device needs more than VDD across it. The sampling instant is set by a bottom-plate switch on each DAC top plate, which opens before the main switches. A capacitor pulls each main gate down at the same edge, so the main switches open within 0.71 ns and a full-range input step with a 1 ns edge from the sampling instant on leaves the held sample alone.
 
 ```
                  +------------------------------+
